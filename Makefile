@@ -1,0 +1,29 @@
+PYTHON ?= python3
+CONFIG := signoff/wisref.toml
+CORNER ?= tt
+BENCH ?= chop
+
+.PHONY: all tables core test signoff sim clean
+
+all: tables
+
+tables: build/gmid/nmos_l1.00.csv
+
+build/gmid/nmos_l1.00.csv: sizing/gmid.py
+	$(PYTHON) sizing/gmid.py build/gmid
+
+# The committed core netlist is typed out by its sizing script; tests/test_sizing.py checks that they agree.
+core:
+	$(PYTHON) sizing/core.py --netlist circuits/wisref_core.sp
+
+test: tables
+	$(PYTHON) -m pytest -q tests
+
+signoff: tables
+	signoff run $(CONFIG)
+
+sim:
+	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf build

@@ -1,0 +1,25 @@
+WISREF line regulation, both frozen phases averaged
+.param vdd=3.3
+.include ../circuits/wisref.sp
+.include fixture.sp
+VDD vdd 0 {vdd}
+
+* CLK LOW IN PHASE 1, HIGH IN PHASE 2
+.param chopphase=0
+VCK ckdrive 0 {vdd * (1 - chopphase)}
+
+.param vbgguess=1.2
+.include nodeset.sp
+
+.control
+save v(vref)
+dc vdd 2.7 3.6 0.1
+let first = v(vref)
+alterparam chopphase=1
+reset
+dc vdd 2.7 3.6 0.1
+let second = v(vref)
+let first = dc1.first
+wrdata line.dat first second
+.endc
+.end

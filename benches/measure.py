@@ -1,0 +1,272 @@
+#!/usr/bin/env python3
+"""Figures of the WISREF benches, from the data files that their decks write."""
+
+import argparse
+import math
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CHOP_PERIOD = 5e-6
+SETTLED_MEANS = 0.05e-3        # consecutive period means agree within this
+SETTLED_PERIODS = 3
+
+
+trapezoid = getattr(np, "trapezoid", None) or np.trapz
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+def read_columns(path, count):
+    """The y columns of an ngspice wrdata file of `count` vectors, with the x column of the first."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no data file {path}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} does not parse: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * count:
+        raise MeasureError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {2 * count} columns")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds a value that is not finite")
+    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+def logged_value(path, name):
+    """The last 'name = number' line of an ngspice log."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no log {path}")
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
+    if not found:
+        raise MeasureError(f"{path} prints no {name}")
+    try:
+        value = float(found[-1])
+    except ValueError:
+        raise MeasureError(f"{name} = {found[-1]} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} is not finite")
+    return value
+
+
+# DC FIGURES
+def box_ppm(temperatures, values):
+    """Box-method temperature coefficient in ppm/C."""
+    temperatures, values = np.asarray(temperatures, float), np.asarray(values, float)
+    if temperatures.size < 2 or temperatures.size != values.size:
+        raise MeasureError("a box coefficient needs two or more points of temperature and value")
+    span = temperatures.max() - temperatures.min()
+    return (values.max() - values.min()) / values.mean() / span * 1e6
+
+
+def line_mv_per_v(supplies, values):
+    """|V(highest supply) - V(lowest supply)| over the supply span, in mV/V."""
+    supplies, values = np.asarray(supplies, float), np.asarray(values, float)
+    if supplies.size < 2 or supplies.size != values.size:
+        raise MeasureError("line regulation needs two or more supply points")
+    low, high = np.argmin(supplies), np.argmax(supplies)
+    return abs(values[high] - values[low]) / (supplies[high] - supplies[low]) * 1e3
+
+
+def flat_point(temperatures, values):
+    """Temperature of the highest point of a bowed curve, by a parabola through the sweep."""
+    temperatures, values = np.asarray(temperatures, float), np.asarray(values, float)
+    curve = np.polyfit(temperatures, values, 2)
+    if curve[0] >= 0:
+        raise MeasureError("the curve bows upward, so it has no flat maximum")
+    return -curve[1] / (2 * curve[0])
+
+
+# TRANSIENT FIGURES
+def window_mean(times, values, start, stop):
+    """Time average over [start, stop], by the trapezoid rule on the simulator's own points."""
+    inside = (times > start) & (times < stop)
+    points = np.concatenate([[start], times[inside], [stop]])
+    samples = np.concatenate([[np.interp(start, times, values)], values[inside], [np.interp(stop, times, values)]])
+    return trapezoid(samples, points) / (stop - start)
+
+
+def period_means(times, values, period):
+    """Means of whole periods counted back from the end of the run, oldest first, with their windows."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    end = times[-1]
+    count = int((end - times[0]) // period + 1e-9)
+    windows = [(end - (index + 1) * period, end - index * period) for index in range(count)][::-1]
+    return np.array([window_mean(times, values, *window) for window in windows]), windows
+
+
+def settled_periods(times, values, period=CHOP_PERIOD, tolerance=SETTLED_MEANS, least=SETTLED_PERIODS):
+    """Windows of the last periods whose means agree with their neighbours within the tolerance."""
+    means, windows = period_means(times, values, period)
+    if means.size < least:
+        raise MeasureError(f"the run holds {means.size} whole periods, fewer than {least}")
+    count = 1
+    while count < means.size and abs(means[-count - 1] - means[-count]) <= tolerance:
+        count += 1
+    if count < least:
+        raise MeasureError(f"only the last {count} periods agree within {tolerance * 1e3:g} mV; the output has not settled")
+    return windows[-count:]
+
+
+def chop_figures(times, vref, supply_current, period=CHOP_PERIOD):
+    """Mean VREF and its peak-to-peak ripple over the settled periods, and the mean supply current of the last period."""
+    times, vref, supply_current = (np.asarray(array, float) for array in (times, vref, supply_current))
+    windows = settled_periods(times, vref, period)
+    inside = (times >= windows[0][0]) & (times <= windows[-1][1])
+    mean = window_mean(times, vref, windows[0][0], windows[-1][1])
+    ripple = vref[inside].max() - vref[inside].min()
+    current = window_mean(times, supply_current, *windows[-1])
+    return {"vout_v": mean, "ripple_mv": ripple * 1e3, "idd_ua": abs(current) * 1e6, "settled_periods": len(windows)}
+
+
+def settle_time(times, values, tolerance=0.01, period=CHOP_PERIOD):
+    """Time after which the signal stays within tolerance of its final value, the mean of the last period."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if times[-1] - times[0] < 2 * period:
+        raise MeasureError("the run is too short to know its final value")
+    tail = times >= times[-1] - period
+    final = np.mean(values[tail])
+    outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
+    if outside.size == 0:
+        return times[0], final
+    last = outside[-1]
+    if times[last] >= times[-1] - period:
+        raise MeasureError("the signal leaves the band within the last period; it has not settled")
+    return times[last + 1], final
+
+
+# LOOP FIGURES
+def loop_gain(voltage_ratio, current_ratio):
+    """Loop gain from voltage and current injection at one break (Middlebrook's combination)."""
+    voltage_ratio, current_ratio = np.asarray(voltage_ratio, complex), np.asarray(current_ratio, complex)
+    return (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)
+
+
+def phase_margin(frequencies, gain):
+    """Phase margin in degrees at the first unity crossing, and the crossing frequency."""
+    frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, complex)
+    magnitude = 20 * np.log10(np.abs(gain))
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if magnitude[0] <= 0:
+        raise MeasureError("the loop gain is below unity at the lowest frequency")
+    below = np.nonzero(magnitude <= 0)[0]
+    if below.size == 0:
+        raise MeasureError("the loop gain never falls to unity in the sweep")
+    index = below[0]
+    share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
+    crossing = 10 ** (np.log10(frequencies[index - 1]) + share * (np.log10(frequencies[index]) - np.log10(frequencies[index - 1])))
+    phase_there = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    phase_there -= 360 * round(phase[0] / 360)
+    return 180 + phase_there, crossing
+
+
+# NOISE
+def white_floor(frequencies, density, low, high):
+    """White part of a noise density S = W + F/f, from its values at two frequencies (V/rtHz in, V/rtHz out)."""
+    frequencies, density = np.asarray(frequencies, float), np.asarray(density, float)
+    power = np.interp([low, high], frequencies, density ** 2)
+    flicker = (power[0] - power[1]) / (1 / low - 1 / high)
+    white = power[1] - flicker / high
+    if white <= 0.01 * power[1]:
+        raise MeasureError("the fit leaves under 1% white noise at the upper point; flicker dominates the sweep")
+    return math.sqrt(white)
+
+
+# BENCH POST-PROCESSING
+def post_chop(folder):
+    times, (vref, current) = read_columns(folder / "chop.dat", 2)
+    figures = chop_figures(times, vref, current)
+    dc = logged_value(folder / "run.log", "dc_avg_v")
+    figures["dc_error_mv"] = abs(figures["vout_v"] - dc) * 1e3
+    return figures
+
+
+def post_startup(folder):
+    times, (vref,) = read_columns(folder / "startup.dat", 1)
+    settle, final = settle_time(times, vref)
+    return {"settle_us": settle * 1e6, "final_v": final}
+
+
+def post_hold(folder):
+    figures = {}
+    for phase in ("low", "high"):
+        times, (vref,) = read_columns(folder / f"hold_{phase}.dat", 1)
+        settle, final = settle_time(times, vref)
+        figures[f"settle_{phase}_us"] = settle * 1e6
+        figures[f"final_{phase}_v"] = final
+    figures["settle_us"] = max(figures["settle_low_us"], figures["settle_high_us"])
+    return figures
+
+
+def post_stb(folder):
+    figures = {}
+    for phase in (1, 2):
+        frequencies, (voltage_re, voltage_im, current_re, current_im, beta_re, beta_im) = read_columns(folder / f"stb{phase}.dat", 6)
+        gain = loop_gain(voltage_re + 1j * voltage_im, current_re + 1j * current_im)
+        margin, crossing = phase_margin(frequencies, gain)
+        figures[f"pm{phase}_deg"] = margin
+        figures[f"fc{phase}_khz"] = crossing / 1e3
+        figures[f"gain{phase}_db"] = 20 * math.log10(abs(gain[0]) / abs(beta_re[0] + 1j * beta_im[0]))
+    return figures
+
+
+def post_noise(folder):
+    frequencies, (density,) = read_columns(folder / "noise.dat", 1)
+    return {"vn_1k_nv": white_floor(frequencies, density, 100.0, 1e3) * 1e9,
+            "vn_1k_total_nv": float(np.interp(1e3, frequencies, density)) * 1e9}
+
+
+def joined_sweeps(*parts):
+    """One sweep, sorted by its x values, from parts that may share end points."""
+    x = np.concatenate([part[0] for part in parts])
+    columns = [np.concatenate([part[1][index] for part in parts]) for index in range(len(parts[0][1]))]
+    x, unique = np.unique(x, return_index=True)
+    return x, [column[unique] for column in columns]
+
+
+def post_tempco(folder):
+    temperatures, (phase1, phase2) = joined_sweeps(read_columns(folder / "tempco_up.dat", 2),
+                                                   read_columns(folder / "tempco_down.dat", 2))
+    average = (phase1 + phase2) / 2
+    return {"tc_ppm": box_ppm(temperatures, average), "vout_min_v": average.min(), "vout_max_v": average.max()}
+
+
+def post_line(folder):
+    supplies, (phase1, phase2) = read_columns(folder / "line.dat", 2)
+    return {"line_mv_per_v": line_mv_per_v(supplies, (phase1 + phase2) / 2)}
+
+
+def post_core(folder):
+    temperatures, (vbg, vcore) = read_columns(folder / "core.dat", 2)
+    flat = flat_point(temperatures, vbg)
+    return {"flat_c": flat, "vbg_flat_v": float(np.interp(flat, temperatures, vbg)),
+            "vcore_flat_v": float(np.interp(flat, temperatures, vcore)), "core_tc_ppm": box_ppm(temperatures, vbg)}
+
+
+POSTS = {"chop": post_chop, "startup": post_startup, "hold": post_hold, "stb": post_stb, "noise": post_noise,
+         "tempco": post_tempco, "line": post_line, "core": post_core}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(POSTS))
+    parser.add_argument("folder", type=Path)
+    args = parser.parse_args(argv)
+    try:
+        figures = POSTS[args.bench](args.folder)
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.9g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,33 @@
+WISREF temperature coefficient, both frozen phases averaged
+.param vdd=3.3
+.include ../circuits/wisref.sp
+.include fixture.sp
+VDD vdd 0 {vdd}
+
+* CLK LOW IN PHASE 1, HIGH IN PHASE 2
+.param chopphase=0
+VCK ckdrive 0 {vdd * (1 - chopphase)}
+
+.param vbgguess=1.2
+.include nodeset.sp
+
+.control
+* Each sweep starts at 25 C, near the guesses: a first point at -40 C fails to converge.
+save v(vref)
+dc temp 25 125 5
+let up1 = v(vref)
+dc temp 25 -40 -5
+let down1 = v(vref)
+alterparam chopphase=1
+reset
+save v(vref)
+dc temp 25 125 5
+let up1 = dc1.up1
+let up2 = v(vref)
+wrdata tempco_up.dat up1 up2
+dc temp 25 -40 -5
+let down1 = dc2.down1
+let down2 = v(vref)
+wrdata tempco_down.dat down1 down2
+.endc
+.end

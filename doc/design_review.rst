@@ -1,0 +1,88 @@
+Design review of the plan
+=========================
+
+The plan was read by reviewers who had only the specification and the plan, and who hunted one kind of
+failure each: ordinary operation, limits and mode changes, and the budgets. They worked from the kit's model
+cards and by hand. A second reading of the plan added two more cases. Each fault below holds for the plan
+as it was, and the right-hand column names the row or run of ``signoff/wisref.toml`` that covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 1
+     - With the npn13G2 card the flattest core output is near 1.043 V (R2B/R3 about 4.1). No ratio that puts
+       the core itself in 1.14 to 1.26 V meets 60 ppm/C.
+     - high
+     - The core runs at its flat point from VCORE, and R4/R5 from VBG scales it up. R2B/R3 is fitted together
+       with the PTAT part of R4 times the core current.
+     - ``core_flat_point`` and ``core_flat_vcore`` (bench ``core_tc``), then ``vout`` and ``tempco`` at every corner.
+   * - 2
+     - A 4 um wide R2B carries 2 pF to the substrate, which puts a pole near the crossover in the VB path
+       only (30 to 49 degrees of margin).
+     - high
+     - Every core resistor is built from 1 um wide rppd units (about 2 fF each).
+     - ``phase_margin_1`` and ``phase_margin_2`` at every corner.
+   * - 3
+     - At fast_hot the core takes most of a 20 uA stage-2 source, so the stage-2 NMOS is starved.
+     - high
+     - Stage-2 source raised (now 40 uA, see case 11).
+     - ``phase_margin_*`` at fast_hot, ``supply_current`` at tt.
+   * - 4
+     - A chopped start-up leaves the zero state without help, so it hides a dead start-up circuit. With CLK
+       held, an adverse offset can hold VBG low.
+     - high
+     - The start-up circuit is proven with CLK held low and high, and from an operating point at VBG = 0.
+     - ``startup_clock_held`` at every corner, ``startup_clock_held_mismatch`` (20 samples at slow_cold),
+       ``op_from_zero``, ``start_current_released``.
+   * - 5
+     - The filter time constant includes the 10 pF load, so the planned section was too slow for 300 us.
+     - medium
+     - R_F 500 kohm and C_F 29.4 pF give 20 us with the load. No second section.
+     - ``startup`` at every corner.
+   * - 6
+     - A chopped transient from power-up needs 8.5 time constants before its periods are steady, and judged
+       early it reads false ripple and error.
+     - medium
+     - The chop bench starts from the frozen-phase average (.ic) and judges only periods whose means agree
+       within 0.05 mV.
+     - ``tests/test_measure.py`` on a known triangle with a decaying tail. CPU time of each bench is in the
+       closing record of the first landing.
+   * - 7
+     - A leak of 10 nA from the start-up circuit into VB or the first-stage output is not chopped and costs
+       up to 5 mV.
+     - medium
+     - The start-up circuit senses VBG with MOS gates only, and acts through the amplifier's own stage-2
+       switch (case 10). It injects no current into any node.
+     - ``start_leak_vbg`` and ``start_current_released`` at every corner.
+   * - 8
+     - Finite gain is not chopped (74 dB gives 3 mV at 125 C), and the Q2 substrate leakage lifts VOUT by
+       about 2 mV at 125 C.
+     - medium
+     - At least 80 dB in each phase. The model takes gain and leakage from block runs. The first cut reaches
+       82.9 dB at tt and 77.4 dB at fast_hot, so the gain rows stay open.
+     - ``amp_gain_1`` and ``amp_gain_2`` at every corner. The model row is not built yet.
+   * - 9
+     - ``ready`` of the control logic can rise before VDD has settled when reset is released early.
+     - medium
+     - Reset stays asserted until VDD is above 2.7 V, and ``ready`` counts from its release.
+     - Not built yet: the control logic and its testbench are on the pending list.
+   * - 10
+     - With CLK held, VBG near 0 and an adverse offset of 1.5 mV, the stage-2 NMOS sinks its whole load, so a
+       1 uA kick into VBG never starts the loop. A kick released at 0.6 V still fails at -40 C.
+     - high
+     - The start-up circuit holds RUN low below about 0.9 V. RUN opens an NMOS switch in series with the
+       stage-2 NMOS source, so the stage-2 PMOS load pulls VBG up until the core gives a large, correct
+       input (VA - VB is about +38 mV at VBG = 0.9 V).
+     - ``startup_clock_held`` at every corner and ``startup_clock_held_mismatch`` at slow_cold.
+   * - 11
+     - A 2 uA divider cannot scale the core to 1.20 V, since R4 carries the core current too. The right
+       divider current (about 10 uA) leaves the stage-2 NMOS too little at fast_hot with a 30 uA source.
+     - high
+     - R5 carries about 10 uA (VCORE about 0.94 V), and the stage-2 source is 40 uA.
+     - ``core_flat_vcore``, ``phase_margin_*`` at fast_hot, ``supply_current``.

@@ -1,0 +1,196 @@
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+import measure
+from measure import MeasureError
+
+CASES = Path(__file__).parent / "cases"
+
+
+# DC FIGURES
+def test_box_ppm_of_a_ramp():
+    temperatures = np.arange(-40.0, 126.0, 5.0)
+    values = 1.2 + 1.2e-3 * (temperatures + 40) / 165
+    assert measure.box_ppm(temperatures, values) == pytest.approx(1.2e-3 / values.mean() / 165 * 1e6, rel=1e-9)
+
+
+def test_box_ppm_takes_the_spread_whatever_the_order():
+    temperatures = np.array([-40.0, 27.0, 125.0])
+    assert measure.box_ppm(temperatures, [1.201, 1.2, 1.199]) == pytest.approx(measure.box_ppm(temperatures, [1.199, 1.2, 1.201]))
+    assert measure.box_ppm(temperatures, [1.201, 1.2, 1.199]) == pytest.approx(0.002 / 1.2 / 165 * 1e6, rel=1e-9)
+
+
+def test_line_regulation_in_both_orders_and_signs():
+    supplies = np.linspace(2.7, 3.6, 10)
+    rising = 1.2 + 2e-3 * (supplies - 2.7)
+    assert measure.line_mv_per_v(supplies, rising) == pytest.approx(2.0, rel=1e-9)
+    assert measure.line_mv_per_v(supplies[::-1], rising[::-1]) == pytest.approx(2.0, rel=1e-9)
+    assert measure.line_mv_per_v(supplies, 2.4 - rising) == pytest.approx(2.0, rel=1e-9)
+
+
+def test_dc_figures_refuse_short_or_unequal_input():
+    with pytest.raises(MeasureError):
+        measure.box_ppm([27.0], [1.2])
+    with pytest.raises(MeasureError):
+        measure.line_mv_per_v([2.7, 3.6], [1.2])
+
+
+def test_flat_point_of_a_parabola():
+    temperatures = np.arange(-40.0, 126.0, 5.0)
+    values = 1.2 - 2e-7 * (temperatures - 30.0) ** 2
+    assert measure.flat_point(temperatures, values) == pytest.approx(30.0, abs=1e-6)
+    with pytest.raises(MeasureError):
+        measure.flat_point(temperatures, 2.4 - values)
+
+
+# TRANSIENT FIGURES
+def chopped(settling_mv, ripple_mv=1.0, periods=12, current_ua=40.0):
+    """A triangle ripple of known height on 1.2 V, with a decaying error, and a supply current pulse."""
+    times = np.linspace(0, periods * 5e-6, periods * 400 + 1)
+    phase = (times % 5e-6) / 5e-6
+    triangle = np.where(phase < 0.5, phase * 2, 2 - phase * 2) - 0.5
+    vref = 1.2 + ripple_mv * 1e-3 * triangle + settling_mv * 1e-3 * np.exp(-times / 4e-6)
+    current = -current_ua * 1e-6 * (1 + 0.5 * np.sign(np.sin(2 * np.pi * times / 5e-6)))
+    return times, vref, current
+
+
+def test_chop_figures_of_a_known_triangle():
+    figures = measure.chop_figures(*chopped(settling_mv=2.0))
+    assert figures["vout_v"] == pytest.approx(1.2, abs=10e-6)
+    assert figures["ripple_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["idd_ua"] == pytest.approx(40.0, rel=5e-3)
+    assert 3 <= figures["settled_periods"] < 12
+
+
+def test_chop_figures_refuse_an_unsettled_output():
+    times, vref, current = chopped(settling_mv=0.0)
+    vref = vref + 1e-3 * times / times[-1]
+    with pytest.raises(MeasureError):
+        measure.chop_figures(times, vref, current)
+
+
+def test_settle_time_of_a_first_order_step():
+    times = np.linspace(0, 400e-6, 40001)
+    vref = 1.2 * (1 - np.exp(-times / 20e-6))
+    settle, final = measure.settle_time(times, vref)
+    assert settle == pytest.approx(20e-6 * math.log(100), abs=0.2e-6)
+    assert final == pytest.approx(1.2, abs=1e-6)
+
+
+def test_settle_time_counts_the_last_excursion_not_the_first():
+    times = np.linspace(0, 400e-6, 40001)
+    vref = np.full_like(times, 1.2)
+    vref[(times > 50e-6) & (times < 60e-6)] = 0.0
+    vref[(times > 150e-6) & (times < 151e-6)] = 1.3
+    assert measure.settle_time(times, vref)[0] == pytest.approx(151e-6, abs=0.02e-6)
+
+
+def test_settle_time_refuses_a_signal_still_moving():
+    times = np.linspace(0, 100e-6, 1001)
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, 1.2 * times / times[-1])
+
+
+# LOOP FIGURES
+def test_loop_gain_removes_the_loading_of_the_break():
+    gain, ratio = 1000.0, 0.05
+    measured = measure.loop_gain(gain + ratio, (1 + gain) / ratio)
+    assert measured == pytest.approx(gain / (1 + ratio), rel=1e-9)
+
+
+def two_pole(frequencies, dc, first, second):
+    s = 1j * frequencies
+    return dc / ((1 + s / first) * (1 + s / second))
+
+
+def test_phase_margin_of_a_two_pole_loop():
+    frequencies = np.logspace(-1, 8, 2000)
+    gain = two_pole(frequencies, 1e4, 10.0, 1e6)
+    unity = 1e5 * 0.99
+    margin, crossing = measure.phase_margin(frequencies, gain)
+    exact = np.abs(two_pole(np.array([crossing]), 1e4, 10.0, 1e6))[0]
+    assert exact == pytest.approx(1.0, rel=0.01)
+    expected = 180 - math.degrees(math.atan(crossing / 10.0) + math.atan(crossing / 1e6))
+    assert margin == pytest.approx(expected, abs=0.2)
+    assert crossing == pytest.approx(unity, rel=0.05)
+
+
+def test_phase_margin_drops_with_a_closer_second_pole():
+    frequencies = np.logspace(-1, 8, 2000)
+    far = measure.phase_margin(frequencies, two_pole(frequencies, 1e4, 10.0, 1e6))[0]
+    near = measure.phase_margin(frequencies, two_pole(frequencies, 1e4, 10.0, 1e5))[0]
+    assert far > 80 and 45 < near < 60
+
+
+def test_phase_margin_refuses_a_loop_that_never_crosses():
+    frequencies = np.logspace(-1, 3, 100)
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequencies, two_pole(frequencies, 1e4, 1e6, 1e7))
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequencies, two_pole(frequencies, 0.5, 1e6, 1e7))
+
+
+# NOISE
+def test_white_floor_removes_flicker():
+    frequencies = np.logspace(1, 5, 41)
+    white, corner = 300e-9, 5e3
+    density = np.sqrt(white ** 2 * (1 + corner / frequencies))
+    assert measure.white_floor(frequencies, density, 100.0, 1e3) == pytest.approx(white, rel=0.01)
+
+
+def test_white_floor_refuses_pure_flicker():
+    frequencies = np.logspace(1, 5, 41)
+    with pytest.raises(MeasureError):
+        measure.white_floor(frequencies, np.sqrt(1e-12 / frequencies), 100.0, 1e3)
+
+
+# FILES
+def test_read_columns_refuses_missing_and_garbled_files(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_columns(tmp_path / "absent.dat", 2)
+    with pytest.raises(MeasureError):
+        measure.read_columns(CASES / "garbled_wrdata.dat", 2)
+    good = tmp_path / "good.dat"
+    good.write_text(" 0 1.2 0 -4e-05\n 1e-9 1.3 1e-9 -5e-05\n")
+    with pytest.raises(MeasureError):
+        measure.read_columns(good, 3)
+    times, (vref, current) = measure.read_columns(good, 2)
+    assert list(vref) == [1.2, 1.3] and list(current) == [-4e-05, -5e-05]
+
+
+def test_logged_value_refuses_an_absent_figure():
+    with pytest.raises(MeasureError):
+        measure.logged_value(CASES / "run_without_average.log", "dc_avg_v")
+    assert measure.logged_value(CASES / "run_without_average.log", "phase1") == 1.201
+
+
+def test_post_chop_measures_the_error_against_the_dc_average(tmp_path):
+    times, vref, current = chopped(settling_mv=0.5)
+    np.savetxt(tmp_path / "chop.dat", np.column_stack([times, vref, times, current]))
+    (tmp_path / "run.log").write_text("dc_avg_v = 1.2015\n")
+    figures = measure.post_chop(tmp_path)
+    assert figures["dc_error_mv"] == pytest.approx(1.5, abs=0.01)
+    (tmp_path / "run.log").write_text("dc_avg_v = 1.1985\n")
+    assert measure.post_chop(tmp_path)["dc_error_mv"] == pytest.approx(1.5, abs=0.01)
+
+
+def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    assert measure.main(["chop", str(tmp_path)]) == 1
+    assert "no data file" in capsys.readouterr().err
+
+
+def test_joined_sweeps_sort_and_drop_the_shared_point():
+    up = (np.array([25.0, 30.0, 35.0]), [np.array([1.0, 2.0, 3.0])])
+    down = (np.array([25.0, 20.0, 15.0]), [np.array([1.0, 0.5, 0.25])])
+    temperatures, (values,) = measure.joined_sweeps(up, down)
+    assert list(temperatures) == [15.0, 20.0, 25.0, 30.0, 35.0]
+    assert list(values) == [0.25, 0.5, 1.0, 2.0, 3.0]
+
+
+def test_window_mean_weights_by_time_not_by_sample():
+    times = np.concatenate([np.linspace(0, 1e-6, 1001), np.linspace(1.1e-6, 10e-6, 90)])
+    values = np.where(times <= 1e-6, 1.0, 0.0)
+    assert measure.window_mean(times, values, 0.0, 10e-6) == pytest.approx(0.105, abs=0.002)
