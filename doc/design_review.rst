@@ -51,8 +51,8 @@ as it was, and the right-hand column names the row or run of ``signoff/wisref.to
      - medium
      - The chop bench starts from the frozen-phase average (.ic) and judges only periods whose means agree
        within 0.05 mV.
-     - ``tests/test_measure.py`` on a known triangle with a decaying tail. CPU time of each bench is in the
-       closing record of the first landing.
+     - ``tests/test_measure.py`` on a known triangle with a decaying tail. The time of each bench is in the
+       README's results section.
    * - 7
      - A leak of 10 nA from the start-up circuit into VB or the first-stage output is not chopped and costs
        up to 5 mV.

@@ -25,7 +25,7 @@ SPICE on the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim devices, sized by the
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/wisref.toml`, fixed
-seeds, 2026-12-25, 25.5 minutes on 8 cores), on the schematic netlists of the five blocks. The core is not drawn
+seeds, 2026-12-25, 991 s of wall time on 8 cores), on the schematic netlists of the five blocks. The core is not drawn
 yet, so no figure is from an extracted layout, and no figure is from a model yet. The worst value over the corners
 tt, slow_cold and fast_hot is given, with the corner where it occurs.
 
@@ -61,6 +61,23 @@ The project's own rows from the design review:
 | amplifier DC gain, each phase | at least 80 dB | 77.4 dB (82.9 at tt), open | fast_hot | schematic |
 
 Rows marked open, and every part not built yet, are listed with their reasons in `signoff/pending`.
+
+Each ngspice run is one thread. The time that the benches took in that run, from the start of each run's deck to
+its last log line, summed over the corners and samples (about 127 CPU minutes in all):
+
+| bench | runs | seconds |
+|---|---|---|
+| chop | 23 | 3118 |
+| startup_hold | 23 | 2964 |
+| startup | 3 | 1272 |
+| line | 3 | 88 |
+| vout | 23 | 86 |
+| stb | 3 | 53 |
+| tempco | 3 | 45 |
+| core_tc | 3 | 36 |
+| op_zero | 3 | 22 |
+| start_off | 3 | 18 |
+| noise | 3 | 14 |
 
 ## Commands
 
