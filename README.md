@@ -24,7 +24,7 @@ SPICE on the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim devices, sized by the
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone (`signoff run signoff/wisref.toml`, fixed
+All figures below come from one run of `.ci/run` on a clean clone of commit 475fa57 (`signoff run signoff/wisref.toml`, fixed
 seeds, 2026-12-25, 991 s of wall time on 8 cores), on the schematic netlists of the five blocks. The core is not drawn
 yet, so no figure is from an extracted layout, and no figure is from a model yet. The worst value over the corners
 tt, slow_cold and fast_hot is given, with the corner where it occurs.
@@ -62,8 +62,9 @@ The project's own rows from the design review:
 
 Rows marked open, and every part not built yet, are listed with their reasons in `signoff/pending`.
 
-Each ngspice run is one thread. The time that the benches took in that run, from the start of each run's deck to
-its last log line, summed over the corners and samples (about 127 CPU minutes in all):
+Each ngspice run is one thread. The wall time that the benches took in that run, from the time stamp of each run's
+deck to that of its log, summed over the corners and samples (about 127 minutes in all; the runs shared 8 cores, so
+this stands in for CPU time, which was not recorded):
 
 | bench | runs | seconds |
 |---|---|---|
