@@ -12,9 +12,9 @@ tables: build/gmid/nmos_l1.00.csv
 build/gmid/nmos_l1.00.csv: sizing/gmid.py
 	$(PYTHON) sizing/gmid.py build/gmid
 
-# The committed core netlist is typed out by its sizing script; tests/test_sizing.py checks that they agree.
+# The committed core and trim netlists are typed out by its sizing script; tests/test_sizing.py checks that they agree.
 core:
-	$(PYTHON) sizing/core.py --netlist circuits/wisref_core.sp
+	$(PYTHON) sizing/core.py --netlist circuits/wisref_core.sp --trim-netlist circuits/wisref_trim.sp
 
 test: tables
 	$(PYTHON) -m pytest -q tests

@@ -3,31 +3,13 @@ WISREF loop gain at VBG in each frozen phase, voltage and current injection
 .include ../circuits/wisref.sp
 VDD vdd 0 {vdd}
 
-* The top level with its loop opened between the amplifier output (VBGA) and VBG
-.subckt wisref_open VDD VSS CLK VREF VBG VBGA
-Xphase CLK P1 P1B P2 P2B VDD VSS wisref_phase
-Xamp VA VB VBGA P1 P1B P2 P2B RUN VDD VSS wisref_amp
-Xcore VBG VA VB VDD VSS VSS VSS VDD VSS wisref_core
-Xstart VBG RUN VDD VSS wisref_start
-Xfilter VBG VREF VSS wisref_filter
-CW_P1 P1 VSS 30f
-CW_P1B P1B VSS 30f
-CW_P2 P2 VSS 30f
-CW_P2B P2B VSS 30f
-CW_RUN RUN VSS 15f
-CW_VREF VREF VSS 20f
-.ends wisref_open
-
-* CLOCK DRIVER, CLK LOW IN PHASE 1, HIGH IN PHASE 2
+* CLK LOW IN PHASE 1, HIGH IN PHASE 2
 .param chopphase=0
-VDDCK vdd vddck 0
 VCK ckdrive 0 {vdd * (1 - chopphase)}
-RCK ckdrive ckgate 1k
-XCKP clk ckgate vddck vddck sg13_hv_pmos w=2u l=0.45u ng=1
-XCKN clk ckgate 0 0 sg13_hv_nmos w=1u l=0.45u ng=1
+.include clock.sp
 
 * REFERENCE, INJECTION AT THE BREAK, 10 PF LOAD
-XDUT vdd 0 clk vref vbg vbga wisref_open
+XDUT vdd 0 clk vdd 0 0 0 vref vbg vbga vdd vbg wisref_open
 VINJ vbg vbga DC 0 AC 1
 IINJ 0 vbg DC 0 AC 0
 CLOAD vref 0 10p
@@ -36,7 +18,7 @@ CLOAD vref 0 10p
 .include nodeset.sp
 
 .control
-save vbg vbga xdut.va xdut.vb vinj#branch
+save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
 
 * PHASE 1
 ac dec 20 0.1 100meg
@@ -47,7 +29,7 @@ ac dec 20 0.1 100meg
 * PHASE 2
 alterparam chopphase=1
 reset
-save vbg vbga xdut.va xdut.vb vinj#branch
+save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
 ac dec 20 0.1 100meg
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
@@ -56,10 +38,10 @@ ac dec 20 0.1 100meg
 * INJECTION RATIOS
 let voltage1 = -ac1.vbga / ac1.vbg
 let current1 = ac2.vinj#branch / (1 - ac2.vinj#branch)
-let beta1 = (ac1.xdut.va - ac1.xdut.vb) / ac1.vbg
+let beta1 = (ac1.xdut.xbody.va - ac1.xdut.xbody.vb) / ac1.vbg
 let voltage2 = -ac3.vbga / ac3.vbg
 let current2 = ac4.vinj#branch / (1 - ac4.vinj#branch)
-let beta2 = (ac3.xdut.va - ac3.xdut.vb) / ac3.vbg
+let beta2 = (ac3.xdut.xbody.va - ac3.xdut.xbody.vb) / ac3.vbg
 let v1re = real(voltage1)
 let v1im = imag(voltage1)
 let c1re = real(current1)

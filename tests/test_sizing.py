@@ -39,12 +39,19 @@ def test_amplifier_netlist_has_the_printed_sizes():
 
 
 def test_core_netlist_is_the_script_output(tmp_path):
-    written = tmp_path / "wisref_core.sp"
-    report = printed("core.py", "--netlist", str(written))
+    written, trim = tmp_path / "wisref_core.sp", tmp_path / "wisref_trim.sp"
+    report = printed("core.py", "--netlist", str(written), "--trim-netlist", str(trim))
     assert written.read_text() == (ROOT / "circuits" / "wisref_core.sp").read_text()
+    assert trim.read_text() == (ROOT / "circuits" / "wisref_trim.sp").read_text()
     netlist = (ROOT / "circuits" / "wisref_core.sp").read_text()
     for name, units in re.findall(r"^(R2A|R2B|R3|R4|R5) units=(\d+)", report, re.M):
         assert len(re.findall(rf"^X{name}_\d+ ", netlist, re.M)) == int(units), name
     for name, units in re.findall(r"^(Q1|Q2) units=(\d+)", report, re.M):
         assert len(re.findall(rf"^X{name}_\d+ \S+ \S+ VSS VSS npn13G2 Nx=1 ", netlist, re.M)) == int(units), name
     assert " m=" not in netlist
+
+
+def test_core_holds_only_bipolars_and_resistors():
+    netlist = (ROOT / "circuits" / "wisref_core.sp").read_text()
+    devices = [line.split() for line in netlist.split("\n") if line.startswith("X")]
+    assert devices and all(" rppd " in " ".join(words) or " npn13G2 " in " ".join(words) for words in devices)
