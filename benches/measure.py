@@ -141,6 +141,51 @@ def settle_time(times, values, tolerance=0.01, period=CHOP_PERIOD):
     return times[last + 1], final
 
 
+def end_state(times, vref, run, supply, period=CHOP_PERIOD):
+    """Mean VREF over the run's last chop period, and RUN there as a share of the supply."""
+    times = np.asarray(times, float)
+    if times[-1] - times[0] < period:
+        raise MeasureError("the run is shorter than one chop period")
+    tail = times >= times[-1] - period
+    return window_mean(times, vref, times[-1] - period, times[-1]), float(np.min(np.asarray(run)[tail] / np.asarray(supply)[tail]))
+
+
+def supply_steps(times, supply):
+    """Times at which the supply crosses the middle of its range, rising or falling, with the direction (+1 or -1)."""
+    times, supply = np.asarray(times, float), np.asarray(supply, float)
+    middle = (supply.max() + supply.min()) / 2
+    if supply.max() - supply.min() < 0.1:
+        raise MeasureError("the supply holds no step")
+    above = supply > middle
+    edges = np.nonzero(above[1:] != above[:-1])[0]
+    found = []
+    for index in edges:
+        share = (middle - supply[index]) / (supply[index + 1] - supply[index])
+        found.append((times[index] + share * (times[index + 1] - times[index]), 1 if above[index + 1] else -1))
+    return found
+
+
+def step_excursions(times, supply, vref, run, period=CHOP_PERIOD, guard=1.5e-6):
+    """Largest move of VREF from its mean over the chop period before each supply step, and the lowest RUN
+    over the steps as a share of the supply at that moment."""
+    times, supply, vref, run = (np.asarray(array, float) for array in (times, supply, vref, run))
+    steps = supply_steps(times, supply)
+    if len(steps) < 2 or len(steps) % 2 or any(direction != (1 if index % 2 == 0 else -1) for index, (_, direction) in enumerate(steps)):
+        raise MeasureError(f"the supply must step up and back down in pairs, and crosses its middle {len(steps)} times")
+    ends = [when - guard for when, _ in steps[1:]] + [times[-1]]
+    excursions = []
+    for (when, _), end in zip(steps, ends):
+        start = when - guard
+        if start - period < times[0]:
+            raise MeasureError("a supply step comes before one whole chop period of steady output")
+        before = window_mean(times, vref, start - period, start)
+        inside = (times >= start) & (times <= end)
+        excursions.append(np.max(np.abs(vref[inside] - before)))
+    window = times >= steps[0][0] - guard
+    return {"vref_step_mv": max(excursions) * 1e3, "run_min_share": float(np.min(run[window] / supply[window])),
+            "steps": len(steps)}
+
+
 # LOOP FIGURES
 def loop_gain(voltage_ratio, current_ratio):
     """Loop gain from voltage and current injection at one break (Middlebrook's combination)."""
@@ -188,19 +233,28 @@ def post_chop(folder):
 
 
 def post_startup(folder):
-    times, (vref,) = read_columns(folder / "startup.dat", 1)
-    settle, final = settle_time(times, vref)
-    return {"settle_us": settle * 1e6, "final_v": final}
+    times, (supply, vref, run) = read_columns(folder / "startup.dat", 3)
+    settle, _ = settle_time(times, vref)
+    final, run_share = end_state(times, vref, run, supply)
+    return {"settle_us": settle * 1e6, "final_v": final, "final_run_share": run_share}
 
 
 def post_hold(folder):
     figures = {}
     for phase in ("low", "high"):
-        times, (vref,) = read_columns(folder / f"hold_{phase}.dat", 1)
-        settle, final = settle_time(times, vref)
+        times, (supply, vref, run) = read_columns(folder / f"hold_{phase}.dat", 3)
+        settle, _ = settle_time(times, vref)
         figures[f"settle_{phase}_us"] = settle * 1e6
-        figures[f"final_{phase}_v"] = final
+        figures[f"final_{phase}_v"], figures[f"final_run_{phase}_share"] = end_state(times, vref, run, supply)
     figures["settle_us"] = max(figures["settle_low_us"], figures["settle_high_us"])
+    figures["final_run_share"] = min(figures["final_run_low_share"], figures["final_run_high_share"])
+    return figures
+
+
+def post_supply_step(folder):
+    times, (supply, vref, run) = read_columns(folder / "supply_step.dat", 3)
+    figures = step_excursions(times, supply, vref, run)
+    figures["final_v"], figures["final_run_share"] = end_state(times, vref, run, supply)
     return figures
 
 
@@ -246,10 +300,11 @@ def post_core(folder):
     temperatures, (vbg, vcore) = read_columns(folder / "core.dat", 2)
     flat = flat_point(temperatures, vbg)
     return {"flat_c": flat, "vbg_flat_v": float(np.interp(flat, temperatures, vbg)),
-            "vcore_flat_v": float(np.interp(flat, temperatures, vcore)), "core_tc_ppm": box_ppm(temperatures, vbg)}
+            "vcore_flat_v": float(np.interp(flat, temperatures, vcore)), "tc_ppm": box_ppm(temperatures, vbg)}
 
 
-POSTS = {"chop": post_chop, "startup": post_startup, "hold": post_hold, "stb": post_stb, "noise": post_noise,
+POSTS = {"chop": post_chop, "startup": post_startup, "hold": post_hold, "supply_step": post_supply_step, "stb": post_stb,
+         "noise": post_noise,
          "tempco": post_tempco, "line": post_line, "core": post_core}
 
 

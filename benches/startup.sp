@@ -8,8 +8,8 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 VCK ckdrive 0 PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 
 .control
-save v(vref)
+save v(vdd) v(vref) v(xdut.xbody.run)
 tran 20n 320u uic
-wrdata startup.dat v(vref)
+wrdata startup.dat v(vdd) v(vref) v(xdut.xbody.run)
 .endc
 .end

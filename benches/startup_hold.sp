@@ -12,13 +12,13 @@ VCK ckdrive 0 PWL(0 0 10u {vdd * (1 - chopphase)})
 
 .control
 * Steps of at most 20 ns: at -40 C some mismatch samples stalled mid-ramp with longer steps.
-save v(vref)
+save v(vdd) v(vref) v(xdut.xbody.run)
 tran 20n 300u 0 20n uic
-wrdata hold_low.dat v(vref)
+wrdata hold_low.dat v(vdd) v(vref) v(xdut.xbody.run)
 alterparam chopphase=1
 reset
-save v(vref)
+save v(vdd) v(vref) v(xdut.xbody.run)
 tran 20n 300u 0 20n uic
-wrdata hold_high.dat v(vref)
+wrdata hold_high.dat v(vdd) v(vref) v(xdut.xbody.run)
 .endc
 .end

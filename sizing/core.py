@@ -28,7 +28,6 @@ TRIM_LENGTH = 0.5e-6           # tap segment of the trim string
 TRIM_TAPS = 16
 TRIM_CODE = 8                  # code 1000, the untrimmed tap
 DUMMIES = 2                    # shorted units at each end of the resistor array
-WIRE_LOADS = {"VBG": "40f", "VCORE": "30f", "VA": "120f", "VC": "400f"}  # routing across the arrays, until extraction
 
 
 # KIT CARDS
@@ -174,7 +173,6 @@ def netlist(counts, lines):
     out += ["* Q1 ARRAY"] + [f"XQ1_{index} VA VA VSS VSS npn13G2 Nx=1 selft=0" for index in range(1, Q1_UNITS + 1)] + [""]
     out += ["* Q2 ARRAY"] + [f"XQ2_{index} VC VC VSS VSS npn13G2 Nx=1 selft=0" for index in range(1, Q2_UNITS + 1)] + [""]
 
-    out += ["* ESTIMATED WIRE LOADS"] + [f"CW_{node} {node} VSS {value}" for node, value in WIRE_LOADS.items()] + [""]
     out += [".ends wisref_core"]
     return "\n".join(out) + "\n"
 

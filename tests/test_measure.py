@@ -194,3 +194,80 @@ def test_window_mean_weights_by_time_not_by_sample():
     times = np.concatenate([np.linspace(0, 1e-6, 1001), np.linspace(1.1e-6, 10e-6, 90)])
     values = np.where(times <= 1e-6, 1.0, 0.0)
     assert measure.window_mean(times, values, 0.0, 10e-6) == pytest.approx(0.105, abs=0.002)
+
+
+# END STATE AND SUPPLY STEPS
+def power_up(final, run_level, supply=3.3):
+    """A clean first-order rise to `final`, with RUN stepping to `run_level` times the supply after 40 us."""
+    times = np.linspace(0, 320e-6, 32001)
+    vref = final * (1 - np.exp(-times / 20e-6))
+    run = np.where(times > 40e-6, run_level * supply, 0.0)
+    return times, np.full_like(times, supply), vref, run
+
+
+def test_a_start_up_that_settles_to_a_wrong_level_shows_in_its_end_state(tmp_path):
+    times, supply, vref, run = power_up(2.2, 0.0)
+    np.savetxt(tmp_path / "startup.dat", np.column_stack([times, supply, times, vref, times, run]))
+    figures = measure.post_startup(tmp_path)
+    assert figures["settle_us"] < 100
+    assert figures["final_v"] == pytest.approx(2.2, abs=1e-3)
+    assert figures["final_run_share"] == 0.0
+
+
+def test_end_state_of_a_good_start_up():
+    times, supply, vref, run = power_up(1.2, 1.0)
+    final, run_share = measure.end_state(times, vref, run, supply)
+    assert final == pytest.approx(1.2, abs=1e-6)
+    assert run_share == pytest.approx(1.0)
+
+
+def test_hold_figures_take_the_worse_phase_in_either_order(tmp_path):
+    for low, high in ((1.0, 0.2), (0.2, 1.0)):
+        for phase, level in (("low", low), ("high", high)):
+            times, supply, vref, run = power_up(1.2, level)
+            np.savetxt(tmp_path / f"hold_{phase}.dat", np.column_stack([times, supply, times, vref, times, run]))
+        assert measure.post_hold(tmp_path)["final_run_share"] == pytest.approx(0.2)
+
+
+def stepped(bump_mv, bump_step, run_dip=1.0):
+    """VDD stepped 2.7 to 3.6 V and back twice, 20 us apart, VREF at 1.2 V with a 0.2 mV ripple and a bump
+    of known height after one step, and RUN dipping to `run_dip` of the supply after the first step."""
+    times = np.linspace(0, 100e-6, 100001)
+    edges = [10e-6, 30e-6, 50e-6, 70e-6]
+    supply = np.full_like(times, 2.7)
+    for up, down in zip(edges[::2], edges[1::2]):
+        supply[(times >= up) & (times < down)] = 3.6
+    vref = 1.2 + 0.1e-3 * np.sign(np.sin(2 * np.pi * times / 5e-6))
+    start = edges[bump_step]
+    vref += bump_mv * 1e-3 * np.where(times > start, np.exp(-(times - start) / 5e-6) * (1 - np.exp(-(times - start) / 0.5e-6)), 0)
+    run = supply.copy()
+    run[(times > 10.5e-6) & (times < 11e-6)] *= run_dip
+    return times, supply, vref, run
+
+
+def test_step_excursion_of_a_known_bump():
+    figures = measure.step_excursions(*stepped(bump_mv=4.0, bump_step=2))
+    peak = 4.0 * max(np.exp(-t / 5.0) * (1 - np.exp(-t / 0.5)) for t in np.linspace(0, 5, 5001))
+    assert figures["vref_step_mv"] == pytest.approx(peak + 0.1, abs=0.05)
+    assert figures["steps"] == 4
+    assert figures["run_min_share"] == pytest.approx(1.0)
+
+
+def test_step_excursion_takes_the_largest_step_and_sign():
+    small = measure.step_excursions(*stepped(bump_mv=1.0, bump_step=1))["vref_step_mv"]
+    large = measure.step_excursions(*stepped(bump_mv=-3.0, bump_step=3))["vref_step_mv"]
+    assert large > 2 * small > 0.5
+
+
+def test_step_excursion_sees_run_fall():
+    assert measure.step_excursions(*stepped(bump_mv=0.0, bump_step=0, run_dip=0.0))["run_min_share"] == 0.0
+
+
+def test_step_excursion_refuses_a_supply_without_steps_or_a_step_too_early():
+    times, supply, vref, run = stepped(bump_mv=0.0, bump_step=0)
+    with pytest.raises(MeasureError):
+        measure.step_excursions(times, np.full_like(times, 3.3), vref, run)
+    with pytest.raises(MeasureError):
+        measure.step_excursions(times[times > 8e-6], supply[times > 8e-6], vref[times > 8e-6], run[times > 8e-6])
+    with pytest.raises(MeasureError):
+        measure.step_excursions(times[times < 20e-6], supply[times < 20e-6], vref[times < 20e-6], run[times < 20e-6])
