@@ -75,3 +75,30 @@ Solver stops in mismatch samples
   with the sampled start-up transients. A further cold sample (20) then stalled mid-ramp with 50 ns steps.
   A 0.5 us step limit carried it but stalled seven others early in the ramp, so the held start-up bench
   now steps at 20 ns at most, with which all 20 samples and the plain run at slow_cold completed.
+
+Core flat point over the corners
+--------------------------------
+
+- Seen: the core alone with the bench servo (``core_tc``) put the flat point of VBG at 38 C at tt, 146 C at
+  slow_cold (the same at ss, 125 C, 2.7 V, since the servo removes the supply and the sweep removes the corner's
+  temperature), -17 C at fast_hot, -109 C with wcs passives and bcs bipolars, and 208 C with bcs passives and wcs
+  bipolars. Box figures 6.1, 25.9, 12.4, 25.1 and 40.1 ppm/C.
+- Cause: every ratio in the core is of one rppd unit, so the passive corner acts only through the absolute
+  resistance, which sets the branch currents and so VBE at 27 C. The bipolar corner moves VBE through IS. A VBE
+  error of 10 mV tilts VBG by about 40 uV/K, while the curvature is only about 1.2e-7 V/K², so the flat point
+  travels far.
+- Sensitivities measured at tt (slope of VBG at 27 C, VBG): one more unit in R2B +35 uV/K and +10 mV, one fewer in
+  R2A +77 uV/K and +22 mV, one more in R3 -88 uV/K and -25 mV, one more in R4 +89 uV/K and +65 mV, one fewer in R5
+  -2.3 uV/K and +6.8 mV, and 0.05 um more on each of the 15 trim tap segments -1.8 uV/K. The corners tilt the
+  curve almost uniformly, so one tilt sets all of them.
+- Attempt 1 (first cut): the sizing model's own choice, centred on its own curve. Its curvature is about twice the
+  kit's VBIC, so the simulated flat point at tt landed at 38 C rather than near 42 C.
+- Attempt 2: the tilt that holds the flat point inside -40 to 125 C at tt, slow_cold and fast_hot is 4.5 to
+  6.1 uV/K downward. R5 of 24 units (was 26) and tap segments of 0.52 um (was 0.50 um) give it. Core alone:
+  17 C, 121 C and -36 C, box 7.5, 21.5 and 15.5 ppm/C at tt, slow_cold and fast_hot; -130 C and 29.2 ppm/C with wcs
+  passives and bcs bipolars; 186 C and 35.9 ppm/C with bcs passives and wcs bipolars. The worst of the five fell
+  from 40.1 to 35.9 ppm/C. The tilt that minimises that worst case alone (about 9.5 uV/K down) would give 32.6 ppm/C
+  but put fast_hot's flat point at -53 C. The whole reference (``tempco``) gives 7.6, 20.5 and 15.7 ppm/C at the
+  three corners. VBG at tt rose from 1.2019 to 1.2138 V and the divider current from 9.9 to 10.7 uA.
+- Runs: ``signoff sim crossings/wisref.toml core_tc --corner tt,slow_cold,fast_hot,tt_wcs_passives,tt_bcs_passives``
+  before and after, and single-unit changes of the core netlist at tt for the sensitivities.

@@ -24,10 +24,15 @@ DIVIDER_TARGET = 10e-6         # current in R5
 VBG_TARGET = 1.20
 UNIT_LENGTH = 14e-6            # one rppd unit segment
 UNIT_WIDTH = 1e-6              # narrow, so the VB path keeps its pole far above crossover
-TRIM_LENGTH = 0.5e-6           # tap segment of the trim string
+TRIM_LENGTH = 0.52e-6          # tap segment; its share of R2B and R3 is the fine step of the PTAT gain
 TRIM_TAPS = 16
 TRIM_CODE = 8                  # code 1000, the untrimmed tap
 DUMMIES = 2                    # shorted units at each end of the resistor array
+
+# The model's own choice (--search) was R5 = 26 with 0.5 um taps. Its curvature is twice the kit's, so the counts
+# and the tap length were refitted on the core alone at five corners and crossings (core_tc runs), which puts the
+# flat point inside -40 to 125 C at tt, slow_cold and fast_hot and lowers the worst crossing to 36 ppm/C.
+COUNTS = {"R2A": 13, "R2B": 63, "R3": 19, "R4": 4, "R5": 24}
 
 
 # KIT CARDS
@@ -102,9 +107,8 @@ def box_ppm(values, temperatures):
     return (np.max(values) - np.min(values)) / np.mean(values) / (temperatures[-1] - temperatures[0]) * 1e6
 
 
-def size(card):
-    unit = rppd_ohms(UNIT_WIDTH, UNIT_LENGTH)
-    temperatures = np.arange(-40.0, 126.0, 5.0)
+def search(card, unit):
+    """Unit counts that centre the model's own curve on VBG_TARGET."""
     delta27 = card["nf"] * BOLTZMANN_OVER_Q * (27 + KELVIN) * math.log(8 * 6)
     r3 = round(delta27 / I2_TARGET / unit)
     best = None
@@ -124,9 +128,7 @@ def size(card):
                         best = (score, counts)
     if best is None:
         raise SystemExit("no unit counts give VBG near the target")
-    counts = best[1]
-    sweep = np.array([operating_point(card, counts, unit, t)[0] for t in temperatures])
-    return counts, unit, temperatures, sweep
+    return best[1]
 
 
 # REPORT
@@ -207,10 +209,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--netlist", help="write the core subcircuit here")
     parser.add_argument("--trim-netlist", help="write the trim tree subcircuit here")
+    parser.add_argument("--search", action="store_true", help="take the model's own counts instead of the refitted ones")
     args = parser.parse_args(argv)
-    folder = kit_folder()
-    card = bipolar_card(folder)
-    counts, unit, temperatures, sweep = size(card)
+    card = bipolar_card(kit_folder())
+    unit = rppd_ohms(UNIT_WIDTH, UNIT_LENGTH)
+    counts = search(card, unit) if args.search else dict(COUNTS)
+    temperatures = np.arange(-40.0, 126.0, 5.0)
+    sweep = np.array([operating_point(card, counts, unit, t)[0] for t in temperatures])
     lines = report(card, counts, unit, temperatures, sweep)
     print("\n".join(lines))
     if args.netlist:
