@@ -3,7 +3,7 @@ CONFIG := signoff/wisref.toml
 CORNER ?= tt
 BENCH ?= chop
 
-.PHONY: all tables core test signoff sim clean
+.PHONY: all tables core test signoff sim mismatch-split crossings clean
 
 all: tables
 
@@ -21,6 +21,10 @@ test: tables
 
 signoff: tables
 	signoff run $(CONFIG)
+
+# Outside CI: the mismatch spread of VOUT split by device group, recorded in doc/mismatch_split.rst
+mismatch-split:
+	$(PYTHON) benches/mismatch_split.py
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
