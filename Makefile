@@ -1,11 +1,13 @@
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/wisref.toml
 CORNER ?= tt
 BENCH ?= chop
 
-.PHONY: all tables core test signoff sim mismatch-split crossings clean
+.PHONY: all tables core layout picture test signoff sim mismatch-split crossings clean
 
-all: tables
+all: tables layout
 
 tables: build/gmid/nmos_l1.00.csv
 
@@ -16,10 +18,24 @@ build/gmid/nmos_l1.00.csv: sizing/gmid.py
 core:
 	$(PYTHON) sizing/core.py --netlist circuits/wisref_core.sp --trim-netlist circuits/wisref_trim.sp
 
+# The drawn core: KLayout draws it from the core netlist, Magic extracts it (signoff extract), and the benches
+# simulate that extraction with the schematic's selft=0 restored
+layout: build/core/wisref_core.spice
+
+build/gds/wisref_core.gds: layout/wisref_core.py circuits/wisref_core.sp
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/wisref_core.py --picture ""
+
+build/core/wisref_core.spice: build/gds/wisref_core.gds layout/extraction.py
+	signoff extract layout/magic.toml
+	$(PYTHON) layout/extraction.py build/extracted/wisref_core.spice $@
+
+picture: build/gds/wisref_core.gds
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(PYTHON_EXE) layout/wisref_core.py
+
 test: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables
+signoff: tables layout
 	signoff run $(CONFIG)
 
 # Outside CI: the mismatch spread of VOUT split by device group, recorded in doc/mismatch_split.rst

@@ -117,8 +117,21 @@ def wide_space(layout, top, layer, width, run, rule):
     return (min(distances) if distances else None), True
 
 
-def margins(path):
+def same_cell(top, netlist):
+    """Refuses a GDS whose top cell is not a subcircuit of the netlist that the run simulates."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise RuleError(f"no netlist {netlist}")
+    names = {line.split()[1].lower() for line in netlist.read_text(errors="replace").split("\n")
+             if line.lower().startswith(".subckt") and len(line.split()) > 1}
+    if top.name.lower() not in names:
+        raise RuleError(f"the netlist {netlist} has no subcircuit {top.name}")
+
+
+def margins(path, netlist=None):
     layout, top = top_layout(path)
+    if netlist is not None:
+        same_cell(top, netlist)
     figures, notes = {}, []
     worst, areas = lu_b(layout, top)
     figures["lu_b_nplus_areas"] = areas
@@ -147,9 +160,10 @@ def margins(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("gds", type=Path)
+    parser.add_argument("--netlist", type=Path, help="the run's netlist, which must hold the GDS's top cell")
     args = parser.parse_args(argv)
     try:
-        figures, notes = margins(args.gds)
+        figures, notes = margins(args.gds, args.netlist)
     except RuleError as error:
         print(f"rule margins: {error}", file=sys.stderr)
         return 1

@@ -102,3 +102,14 @@ def test_missing_and_garbled_layouts_fail(tmp_path):
 def test_a_layout_without_wide_metal_fails(tmp_path):
     with pytest.raises(RuleError):
         rule_margins.margins(write(tmp_path / "narrow.gds", [(8, 0, 0, 0, 0.2, 5)]))
+
+
+def test_the_netlist_must_hold_the_top_cell(tmp_path):
+    gds = write(tmp_path / "block.gds", lines(0.3, True))
+    (tmp_path / "right.spice").write_text(".subckt block A B\n.ends block\n")
+    (tmp_path / "wrong.spice").write_text(".subckt other A B\n.ends other\n")
+    assert rule_margins.margins(gds, tmp_path / "right.spice")[0]["m1_e_margin_um"] == pytest.approx(0.08, abs=1e-6)
+    with pytest.raises(RuleError):
+        rule_margins.margins(gds, tmp_path / "wrong.spice")
+    with pytest.raises(RuleError):
+        rule_margins.margins(gds, tmp_path / "absent.spice")
