@@ -102,3 +102,22 @@ Core flat point over the corners
   three corners. VBG at tt rose from 1.2019 to 1.2138 V and the divider current from 9.9 to 10.7 uA.
 - Runs: ``signoff sim crossings/wisref.toml core_tc --corner tt,slow_cold,fast_hot,tt_wcs_passives,tt_bcs_passives``
   before and after, and single-unit changes of the core netlist at tt for the sensitivities.
+
+Extracted core six times slower than its schematic
+--------------------------------------------------
+
+- Seen: with the drawn core's extraction in place of its schematic, the chopped transient at tt ran for over
+  eight minutes of CPU time where the schematic takes under three. A 10 us cut of the same deck took 252 s against
+  17 s for the schematic.
+- Cause: three differences between Magic's netlist and the schematic. Magic writes each npn13G2 with its size only,
+  so the kit's default selft=1 switched on a thermal node in every unit (the schematic has selft=0). The 72 dummy
+  units of the ring, with all four terminals on VSS, cost three times the schematic's time on their own. And Magic
+  extracts every rppd as the device plus its poly body as a separate floating conductor (2.4 fF for a 14 um unit,
+  0.08 fF for a 0.52 um tap segment), which signoff holds to ground through 1e15 ohm; those 142 floating nodes
+  cost a further factor of six.
+- Fix: ``layout/extraction.py`` makes the netlist that the benches simulate (the ``extracted`` key of the core in
+  both configurations) from Magic's. It sets selft=0 on every npn13G2, leaves out the shorted dummies as LVS does,
+  and joins each floating rppd body to VSS, since the kit's rppd model already carries the body's capacitance to
+  the substrate. It fails unless there is exactly one floating net for each rppd. The netlist keeps 1.15 pF of
+  Magic's 1.43 pF of wiring. The 10 us cut then took 17.8 s, and the core alone gave the same box figure as before
+  within 0.25 ppm/C at tt.
