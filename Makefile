@@ -42,6 +42,17 @@ signoff: tables layout
 mismatch-split:
 	$(PYTHON) benches/mismatch_split.py
 
+# Outside CI: each block's shortest benches at the crossings that the corners leave out, recorded in doc/crossings.rst
+CROSSINGS := ss_hot,ff_cold,tt_wcs_passives,tt_bcs_passives
+CROSSING_BENCHES := core_tc vout tempco line stb op_zero start_off chop startup_hold supply_step
+
+crossings: tables layout
+	mkdir -p build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	  signoff sim crossings/wisref.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench \
+	    | tee build/crossings/$$bench.txt || exit 1; \
+	done
+
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 

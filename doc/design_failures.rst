@@ -119,5 +119,5 @@ Extracted core six times slower than its schematic
   both configurations) from Magic's. It sets selft=0 on every npn13G2, leaves out the shorted dummies as LVS does,
   and joins each floating rppd body to VSS, since the kit's rppd model already carries the body's capacitance to
   the substrate. It fails unless there is exactly one floating net for each rppd. The netlist keeps 1.15 pF of
-  Magic's 1.43 pF of wiring. The 10 us cut then took 17.8 s, and the core alone gave the same box figure as before
-  within 0.25 ppm/C at tt.
+  Magic's 1.43 pF of wiring. The 10 us cut then took 17.8 s, and the core alone gives the same box figure as its
+  schematic (7.54 ppm/C at tt).
