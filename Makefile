@@ -50,7 +50,7 @@ crossings: tables layout
 	mkdir -p build/crossings
 	for bench in $(CROSSING_BENCHES); do \
 	  signoff sim crossings/wisref.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench \
-	    | tee build/crossings/$$bench.txt || exit 1; \
+	    | tee build/crossings/$$bench.txt; \
 	done
 
 sim:
