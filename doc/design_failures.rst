@@ -58,8 +58,20 @@ Amplifier gain at fast_hot
   at the edge of saturation in weak inversion, and its output resistance collapsed.
 - Fix so far: mirror at L = 16 um with the same 600 um2 (VGS 0.71 V instead of 0.80 V at tt), and M6 resized
   for equal gate voltages (32 um). The gain at fast_hot rose to 77.4 dB with 69 degrees of margin, and the
-  chopped shift at tt stayed at 0.16 mV. The row stays open at 77.4 dB. The next attempt is to give the pair
-  more drain headroom without losing matching area.
+  chopped shift at tt stayed at 0.16 mV. The row stayed open at 77.4 dB, and the crossing ss_hot (ss, wcs,
+  2.7 V, 125 C) gave 73.9 dB.
+- Attempt 2: the pair's wells moved from TAIL to VDD, whose body effect lifts TAIL by 0.5 to 0.7 V (1.53 V at
+  ss_hot), so the pair keeps about 0.95 V across it and its gm/gds rises from about 1450 to 3100. The mirror, whose
+  offset the output chopper removes, went to 150 um by 24 um (3600 um2 a side) for output resistance and a lower NG
+  (0.54 V at ss_hot). M6 was resized from the tables to the new NG (128 um by 1 um), and CC (3.06 pF) and RZ
+  (37 kohm, zero at 1.5 MHz) were retuned for the margin that the wells at VDD cost. With the wells at TAIL the best
+  found at ss_hot was 78.9 dB, even with larger mirrors. Longer stage-2 devices do not help, since the core loads
+  VBG with about 45 kohm, far below the drain resistance of M6 and M7.
+- Result of attempt 2, ``stb`` in each phase: 88.3 dB at tt, 87.8 dB at slow_cold, 85.6 dB at fast_hot, 80.9 dB at
+  ss_hot and 87.6 dB at ff_cold, with 66.8, 68.7, 64.7, 71.3 and 63.0 degrees of margin. The rows are met. The
+  margin at ss_hot is thin (0.9 dB) because the supply-referenced bias gives M6 only about 9.5 uA there. The tt
+  crossing fell from 363 to 291 kHz. The chopped mean against the DC average is 0.14 mV at tt and 0.15 mV at
+  fast_hot, and the noise estimate at fast_hot fell from 387 to 379 nV/rtHz.
 
 Solver stops in mismatch samples
 --------------------------------
