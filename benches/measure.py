@@ -194,7 +194,10 @@ def loop_gain(voltage_ratio, current_ratio):
 
 
 def phase_margin(frequencies, gain):
-    """Phase margin in degrees at the first unity crossing, and the crossing frequency."""
+    """Phase margin in degrees at the first unity crossing, and the crossing frequency. A loop whose gain is
+    negative at the lowest frequency feeds back positively, and its margin comes out 180 degrees lower, so
+    below zero. A phase that leads its low-frequency value by more than 60 degrees below the crossing, as an
+    open-loop pole in the right half-plane makes it, has no phase margin, and is refused."""
     frequencies, gain = np.asarray(frequencies, float), np.asarray(gain, complex)
     magnitude = 20 * np.log10(np.abs(gain))
     phase = np.degrees(np.unwrap(np.angle(gain)))
@@ -204,11 +207,14 @@ def phase_margin(frequencies, gain):
     if below.size == 0:
         raise MeasureError("the loop gain never falls to unity in the sweep")
     index = below[0]
+    if np.max(phase[:index + 1] - phase[0]) > 60:
+        raise MeasureError("the loop gain's phase leads by more than 60 degrees below the crossing")
     share = magnitude[index - 1] / (magnitude[index - 1] - magnitude[index])
     crossing = 10 ** (np.log10(frequencies[index - 1]) + share * (np.log10(frequencies[index]) - np.log10(frequencies[index - 1])))
     phase_there = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    phase_there -= 360 * round(phase[0] / 360)
-    return 180 + phase_there, crossing
+    if gain[0].real < 0:
+        return phase_there - 360 * round((phase[0] - 180) / 360) - 180, crossing
+    return 180 + phase_there - 360 * round(phase[0] / 360), crossing
 
 
 # NOISE

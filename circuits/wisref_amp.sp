@@ -16,16 +16,14 @@ XSD3 G2 P1B G2 VSS sg13_hv_nmos w=0.25u l=0.45u ng=1         ; half-size dummy f
 XSD4 G2 P2B G2 VSS sg13_hv_nmos w=0.25u l=0.45u ng=1         ; half-size dummy for S3
 
 * INPUT PAIR
-* The wells are at VDD. The body effect lifts TAIL by 0.5 to 0.7 V, which keeps the pair saturated above the mirror
-* when the input common mode falls to 0.47 V at 125 C.
-XM1 N1 G1 TAIL VDD sg13_hv_pmos w=200u l=3u ng=8          ; gm/ID 20, 50 uS, 600 um2
-XM2 N2 G2 TAIL VDD sg13_hv_pmos w=200u l=3u ng=8
+XM1 N1 G1 TAIL TAIL sg13_hv_pmos w=200u l=3u ng=8         ; gm/ID 20, 50 uS, 600 um2
+XM2 N2 G2 TAIL TAIL sg13_hv_pmos w=200u l=3u ng=8
 
 * CHOPPED MIRROR
 * Phase 1 makes M4 the diode and hands N1 to OUT1, phase 2 the reverse.
 * OUT1 floats on its own capacitance during non-overlap.
-XM3 N1 NG VSS VSS sg13_hv_nmos w=150u l=24u ng=4          ; long for output resistance, wide for a low NG, offset chopped
-XM4 N2 NG VSS VSS sg13_hv_nmos w=150u l=24u ng=4
+XM3 N1 NG VSS VSS sg13_hv_nmos w=37.5u l=16u ng=1         ; gm/gds 920, 600 um2, VGS low enough for the pair at 125 C
+XM4 N2 NG VSS VSS sg13_hv_nmos w=37.5u l=16u ng=1
 XS5 N2 P1 NG VSS sg13_hv_nmos w=0.5u l=0.45u ng=1         ; no DC current, little charge at OUT1
 XS6 N1 P1 OUT1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 XS7 N1 P2 NG VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
@@ -33,13 +31,13 @@ XS8 N2 P2 OUT1 VSS sg13_hv_nmos w=0.5u l=0.45u ng=1
 
 * STAGE 2
 * M6 is sized so OUT1 sits at NG. A gap leaves charge on OUT1 at every swap and shifts VBG (1.8 mV at 100 mV).
-XM6 VBG OUT1 SRC VSS sg13_hv_nmos w=128u l=1u ng=8        ; VGS equal to NG at 20 uA, gm/ID 20 into the core's 45 kOhm
+XM6 VBG OUT1 SRC VSS sg13_hv_nmos w=32u l=1u ng=2         ; VGS equal to NG at 20 uA
 XM9 SRC RUN VSS VSS sg13_hv_nmos w=20u l=0.45u ng=2       ; run switch, few mV drop
 XM7 VBG PBIAS VDD VDD sg13_hv_pmos w=96u l=2u ng=32       ; 32 units, 40 uA
 * VBG load from the core, divider, filter and start-up gate is about 2 pF
 
 * MILLER COMPENSATION
-XCC OUT1 MZ cap_cmim w=45.1u l=45.1u                      ; 3.06 pF, 2.6 MHz with gm1
-XRZ MZ VBG VSS rppd w=1u l=35u b=3                        ; 37 kOhm, LHP zero at 1.5 MHz
+XCC OUT1 MZ cap_cmim w=42u l=42u                          ; 2.65 pF, 3 MHz with gm1
+XRZ MZ VBG VSS rppd w=1u l=17u b=0                        ; 4.4 kOhm, 1.2/gm6
 
 .ends wisref_amp

@@ -20,12 +20,12 @@ XCS KICK VSS cap_cmim w=5u l=5u                        ; holds KICK low during t
 XMST BASE KICK VDD VDD sg13_hv_pmos w=0.3u l=4u      ; injects into BASE until the cell runs
 
 * THRESHOLD SELECT
-* Each switch is a series pair gated by an early and a late output stage, so the
-* old reference is let go before the new one is taken. An overlap would short R2.
+* TOP is taken through a pair gated by ARMED and HOLD and BASE through a switch gated by RUN, so the old
+* reference is let go before the new one is taken. An overlap would short R2. BASE is held through the
+* firing delay because a floating THRESH rides up with TAIL on the MI2 gate.
 XSW1A THRESH ARMED SPLIT1 VSS sg13_hv_nmos w=0.3u l=0.45u
 XSW1B SPLIT1 HOLD TOP VSS sg13_hv_nmos w=0.3u l=0.45u
-XSW2A THRESH RELEASED SPLIT2 VSS sg13_hv_nmos w=0.3u l=0.45u
-XSW2B SPLIT2 RUN BASE VSS sg13_hv_nmos w=0.3u l=0.45u
+XSW2 THRESH RUN BASE VSS sg13_hv_nmos w=0.3u l=0.45u     ; minimum, THRESH draws no DC current
 
 * COMPARATOR
 XMT TAIL PGATE VDD VDD sg13_hv_pmos w=1u l=8u        ; half the cell current
@@ -33,13 +33,35 @@ XMI1 DECIDE VBG TAIL VDD sg13_hv_pmos w=2u l=2u      ; VBG sees this gate only
 XMI2 MIRROR THRESH TAIL VDD sg13_hv_pmos w=2u l=2u
 XMN3 MIRROR MIRROR VSS VSS sg13_hv_nmos w=1u l=4u
 XMN4 DECIDE MIRROR VSS VSS sg13_hv_nmos w=1u l=4u
-XCD DECIDE VDD cap_cmim w=5u l=5u                      ; drags DECIDE up with VDD so RUN starts low
+XCD DRAG VDD cap_cmim w=5u l=5u                        ; drags DECIDE up with VDD so RUN starts low
+
+* DRAG SWITCH
+* XCD reaches DECIDE only while RUN is held low, and is shorted once released. Left on DECIDE, it lifts
+* DECIDE on every fast supply step and fires the circuit again. The pairs connect on HOLD and cut on ARMED,
+* so the charge of the shorted cap never lands on DECIDE during a release.
+XDC1 DECIDE ARMED SPLIT3 VSS sg13_hv_nmos w=0.3u l=0.45u   ; minimum, passes only the drag current
+XDC2 SPLIT3 HOLD DRAG VSS sg13_hv_nmos w=0.3u l=0.45u
+XDS1 VDD ARMED SPLIT4 VDD sg13_hv_pmos w=0.3u l=0.45u      ; minimum, only holds DRAG at VDD
+XDS2 SPLIT4 HOLD DRAG VDD sg13_hv_pmos w=0.3u l=0.45u
 
 * OUTPUT
 XMP5 RELEASED PGATE VDD VDD sg13_hv_pmos w=0.3u l=8u   ; current-source load, DECIDE only reaches TAIL and would leave an inverter half on
 XMN5 RELEASED DECIDE VSS VSS sg13_hv_nmos w=1u l=1u
-XMP6 ARMED RELEASED VDD VDD sg13_hv_pmos w=0.5u l=0.45u
+
+* FIRING DELAY
+* ARMED rises on a starved current into XCA, so RUN falls only after DECIDE has stayed high for 1.5 to 2.5 us
+* over the corners.
+* Supply-step glitches and the VBG dip after a release are shorter. MN6 still pulls ARMED down at full drive,
+* so a release is not delayed.
+XMP9 LIMIT PGATE VDD VDD sg13_hv_pmos w=0.3u l=8u      ; same copy as MP5, about 23 nA at 27 C
+XMP6 ARMED RELEASED LIMIT VDD sg13_hv_pmos w=0.5u l=0.45u
+XCA ARMED VSS cap_cmim w=5u l=5u                        ; 37 fF, 2.2 us to the RUN trip at tt
 XMN6 ARMED RELEASED VSS VSS sg13_hv_nmos w=0.3u l=0.45u
+* LIMIT carries nothing until the cell runs, and KICK stays low until then, so MP10 holds ARMED up on the
+* supply ramp. When KICK lags a supply step, MN6 outdrives it.
+XMP10 ARMED KICK VDD VDD sg13_hv_pmos w=0.5u l=0.45u   ; sized as MP6, lifts ARMED from about 1 V of supply
+
+* RUN DRIVE
 XMP7 RUN ARMED VDD VDD sg13_hv_pmos w=1u l=0.45u      ; drives the 20u/0.45u switch gate in the amplifier, about 50 fF
 XMN7 RUN ARMED VSS VSS sg13_hv_nmos w=0.5u l=0.45u
 XMP8 HOLD RUN VDD VDD sg13_hv_pmos w=0.3u l=0.45u

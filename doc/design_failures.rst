@@ -68,10 +68,15 @@ Amplifier gain at fast_hot
   found at ss_hot was 78.9 dB, even with larger mirrors. Longer stage-2 devices do not help, since the core loads
   VBG with about 45 kohm, far below the drain resistance of M6 and M7.
 - Result of attempt 2, ``stb`` in each phase: 88.3 dB at tt, 87.8 dB at slow_cold, 85.6 dB at fast_hot, 80.9 dB at
-  ss_hot and 87.6 dB at ff_cold, with 66.8, 68.7, 64.7, 71.3 and 63.0 degrees of margin. The rows are met. The
-  margin at ss_hot is thin (0.9 dB) because the supply-referenced bias gives M6 only about 9.5 uA there. The tt
-  crossing fell from 363 to 291 kHz. The chopped mean against the DC average is 0.14 mV at tt and 0.15 mV at
-  fast_hot, and the noise estimate at fast_hot fell from 387 to 379 nV/rtHz.
+  ss_hot and 87.6 dB at ff_cold, with 66.8, 68.7, 64.7, 71.3 and 63.0 degrees of margin. The chopped mean against
+  the DC average was 0.14 mV at tt and 0.15 mV at fast_hot.
+- Attempt 2 broke the reference at slow_cold, which its own runs had not covered. In the held-clock start-up VBG
+  fell to about 0 V within half a microsecond of each release of RUN, the start-up circuit fired again, and the run
+  never settled (stopped after 15 minutes). In ``supply_step`` a 1 us up-step pulled VBG to 0.41 V with RUN high.
+  The same benches with the first-cut amplifier in the same tree settled in 112 us (133 s of run time). While RUN is
+  low the loop drives OUT1 high, and at release the four times wider M6 empties VBG faster than the first stage
+  can slew OUT1 back. The amplifier went back to the first cut, and the rows are open at 77.1 dB at fast_hot
+  (73.9 dB at ss_hot), 82.6 dB at tt and 83.0 dB at slow_cold with the refitted core.
 
 Solver stops in mismatch samples
 --------------------------------
@@ -133,3 +138,19 @@ Extracted core six times slower than its schematic
   the substrate. It fails unless there is exactly one floating net for each rppd. The netlist keeps 1.15 pF of
   Magic's 1.43 pF of wiring. The 10 us cut then took 17.8 s, and the core alone gives the same box figure as its
   schematic (7.54 ppm/C at tt).
+
+Start-up circuit fired again on supply steps
+--------------------------------------------
+
+- Seen: ``supply_step`` at tt (VDD stepped from 2.7 to 3.6 V in 10 ns while chopping) pulled RUN to 0 V and moved
+  VREF by 20.6 mV.
+- Cause: XCD, the cap_cmim from DECIDE to VDD that makes RUN start low on the power-up ramp, stayed on DECIDE
+  after release, and only the comparator's mirror (about 75 nA) pulled DECIDE back. A fast step lifted DECIDE above
+  the threshold of MN5 and fired the circuit.
+- Fix: XCD sits on its own node DRAG, which reaches DECIDE only while RUN is held low and is shorted to VDD after
+  release, through pairs that connect and cut on HOLD and ARMED so that no charge lands on DECIDE. ARMED now rises
+  on a starved current into a 37 fF cap_cmim, so RUN falls only after DECIDE has stayed high for 1.5 to 2.5 us over
+  the corners, longer than a step glitch. The threshold switch to BASE is gated by RUN alone, because a THRESH left
+  floating through that delay rode up with TAIL and made the circuit oscillate at slow_cold.
+- Runs: ``supply_step`` 2.31, 2.70 and 1.88 mV at tt, slow_cold and fast_hot, RUN at 0.988 of the supply or more;
+  ``startup_hold`` at slow_cold 112.0 us; ``startup`` at slow_cold 111.8 us; ``start_off`` at fast_hot 0.734 uA.

@@ -86,3 +86,82 @@ as it was, and the right-hand column names the row or run of ``signoff/wisref.to
      - high
      - R5 carries about 10 uA (VCORE about 0.94 V), and the stage-2 source is 40 uA.
      - ``core_flat_vcore``, ``phase_margin_*`` at fast_hot, ``supply_current``.
+
+Review of the first cut
+=======================
+
+The landed first cut was read with the specification, its netlists, benches and the figures of a full run, and
+the cases below were then worked through runs here. Each row names the fix and the row, run or configuration that
+covers it. Design failures met on the way are in ``doc/design_failures.rst``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - The start-up benches took the run's own last period as the final value and judged only the time. A
+       power-up that hangs with RUN low (VBG lifted to about 2.2 V) or settles in the zero state with CLK held
+       reaches its own 1 % band and passed.
+     - high
+     - Each start-up run writes VDD, VREF and RUN, and rows hold the mean VREF of the last chop period within
+       1.14 to 1.26 V and RUN above 0.9 of the supply there, at every corner and in every held-clock sample.
+     - ``startup_final``, ``startup_final_run``, ``startup_clock_held_final_low``, ``_final_high``,
+       ``_final_run`` and their ``_mismatch_`` rows (20 samples at slow_cold); ``tests/test_measure.py`` on a
+       trace that settles cleanly to 2.2 V.
+   * - 13
+     - XCD (cap_cmim from DECIDE to VDD) stayed connected after release. A 10 ns step of VDD from 2.7 to
+       3.6 V while chopping pulled RUN to 0 V and moved VREF by 20.6 mV at tt.
+     - medium
+     - XCD reaches DECIDE only while RUN is held low and is shorted to VDD after release. ARMED rises on a
+       starved current, so RUN falls only after VBG has stayed low for 1.5 to 2.5 us, longer than a step glitch
+       or the dip after a release. The threshold switch to BASE is gated by RUN alone.
+     - ``supply_step_run``, ``supply_step_vref`` and ``supply_step_final`` at every corner (bench
+       ``supply_step``: up and back with 10 ns, 100 ns and 1 us edges, chopping).
+   * - 14
+     - The amplifier's DC gain was 77.4 dB at fast_hot and 73.9 dB at ss_hot, against 80 dB. The finite gain
+       is not chopped.
+     - medium
+     - Open. Attempt 2 (pair wells at VDD, a long and wide chopped mirror, a wider M6) reached 80.9 dB at ss_hot
+       but broke the start-up at slow_cold and was withdrawn. The first-cut amplifier gives 77.1 dB at fast_hot.
+     - ``amp_gain_1`` and ``amp_gain_2`` at every corner, ``stb`` at the crossings (``doc/crossings.rst``).
+   * - 15
+     - The core's flat point lay at 146 C at slow_cold, -17 C at fast_hot and -109 C and 208 C at the passive
+       crossings, 40 ppm/C at the worst of them.
+     - medium
+     - R5 of 24 units and 0.52 um tap segments tilt every corner by about 5 uV/K. The flat point lies at
+       17 C, 121 C and -36 C at the corners, and the worst crossing falls to 35.9 ppm/C.
+     - ``core_flat_point`` at every corner, ``core_tempco`` of ``signoff/wisref_core.toml`` on the extracted
+       core, ``core_tc`` at the crossings.
+   * - 16
+     - The mismatch spread (3.45 mV in the average, 4.1 and 4.8 mV in the frozen phases) was over the plan's
+       3.0 mV budget, with no split by group to show which term.
+     - low
+     - The split (``make mismatch-split``) gives 3.0 mV from the bipolars, 1.1 mV from the core resistors and
+       0.01 mV from the chopped amplifier. More bipolar units were not taken, see ``doc/mismatch_split.rst``.
+     - ``vout_sigma`` (20 samples at tt).
+   * - 17
+     - The loop-gain and start-up-current benches each kept a copy of the top's instance list, so a change to
+       the top did not reach them.
+     - medium
+     - One body, ``wisref_body``, holds every instance, with the loop break (VBGA) and the start-up circuit's
+       supply and sense (VDDS, VBGS) as ports. The top ``wisref`` joins them, ``wisref_open`` brings them out.
+     - ``stb`` and ``start_off`` instantiate ``wisref_open``.
+   * - 18
+     - The supply current follows VDD and the rppd corner (32, 48 and 61 uA at slow_cold, tt and fast_hot),
+       because the bias is taken from VDD through an rppd resistor. The row is at tt only.
+     - low
+     - No change. A supply-independent bias would need its own start-up state. The current is printed at every
+       corner in the README.
+     - ``chop.idd_ua`` at every corner, ``supply_current`` at tt.
+   * - 19
+     - The core held the trim tree's MOS switches, so the drawn core could not be the bipolar array and
+       resistor network alone, and its LVS would have needed MOS devices.
+     - medium
+     - The tree and its inverters moved to a block of their own, ``wisref_trim``, which stays schematic. The
+       core's ports are VBG, VA, tap0 to tap15 and VSS.
+     - ``tests/test_sizing.py`` (the core holds only npn13G2 and rppd), LVS of ``signoff/wisref_core.toml``.

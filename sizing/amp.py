@@ -13,13 +13,12 @@ I_BIAS = 1.25e-6
 I_TAIL = 4 * I_BIAS
 I_STAGE2 = 32 * I_BIAS
 I_CORE = 20e-6
-GBW = 2.6e6
-ZERO = 1.5e6
+GBW = 3e6
 
 PAIR_L, PAIR_AREA = 3.0, 600.0
-MIRROR_L, MIRROR_AREA, MIRROR_FINGERS = 24.0, 3600.0, 4
+MIRROR_L, MIRROR_AREA = 16.0, 600.0
 SOURCE_L, SOURCE_GMID = 2.0, 8.0
-STAGE2_L, STAGE2_GAP, STAGE2_FINGERS = 1.0, 0.0, 8
+STAGE2_L, STAGE2_GAP = 1.0, 0.0
 
 
 def load(folder, polarity, length):
@@ -82,45 +81,39 @@ def main():
          f"stage-2 load, 32 bias units for {I_STAGE2 * 1e6:g} uA", 32)
 
     # INPUT PAIR
-    # The tables hold the pair with its well at the source; in the amplifier the well is at VDD, which raises
-    # VSG by the body effect and gives the pair drains headroom above the mirror at 125 C.
     pair_width = PAIR_AREA / PAIR_L
     pair = at_density(pmos[PAIR_L], I_TAIL / 2 / pair_width)
     gm1 = pair["gm_id"] * I_TAIL / 2
     for name in ("M1", "M2"):
         line(name, pair_width, PAIR_L,
              f"gm/ID {pair['gm_id']:.1f} for {gm1 * 1e6:.0f} uS at {I_TAIL / 2 * 1e6:g} uA, "
-             f"{PAIR_AREA:g} um2, well at VDD for drain headroom", 8)
+             f"gm/gds {pair['gm_gds']:.0f}, {PAIR_AREA:g} um2", 8)
 
     # MIRROR
-    # The output chopper removes the mirror's offset, so its area buys output resistance (long) and a low
-    # VGS for the second stage (wide), not matching.
     mirror_width = MIRROR_AREA / MIRROR_L
     mirror = at_density(nmos[MIRROR_L], I_TAIL / 2 / mirror_width)
     for name in ("M3", "M4"):
         line(name, mirror_width, MIRROR_L,
              f"gm/ID {mirror['gm_id']:.1f}, gm/gds {mirror['gm_gds']:.0f}, "
-             f"VGS {mirror['vgs']:.2f} V, {MIRROR_AREA:g} um2", MIRROR_FINGERS)
+             f"VGS {mirror['vgs']:.2f} V, {MIRROR_AREA:g} um2", 1)
 
     # STAGE 2
     stage2_current = I_STAGE2 - I_CORE
     stage2 = at_vgs(nmos[STAGE2_L], mirror["vgs"] - STAGE2_GAP)
-    stage2_width = STAGE2_FINGERS * round(stage2_current / stage2["id_w"] / STAGE2_FINGERS)
+    stage2_width = 2 * round(stage2_current / stage2["id_w"] / 2)
     gm6 = stage2["gm_id"] * stage2_current
     line("M6", stage2_width, STAGE2_L,
          f"VGS equal to the mirror's at {stage2_current * 1e6:g} uA, "
-         f"gm/ID {stage2['gm_id']:.1f}, gm {gm6 * 1e6:.0f} uS", STAGE2_FINGERS)
+         f"gm {gm6 * 1e6:.0f} uS", 2)
     line("M9", 20, 0.45, "run switch, triode at RUN high, drop under 10 mV at 50 uA", 2)
 
     # MILLER COMPENSATION
     miller = gm1 / (2 * math.pi * GBW)
     side = round(math.sqrt(miller / CMIM_AREA) * 10) / 10
     print(f"CC w={side:g}u l={side:g}u  {miller * 1e12:.2f} pF for {GBW / 1e6:g} MHz with gm1")
-    zero_resistor = 1 / gm6 + 1 / (2 * math.pi * side ** 2 * CMIM_AREA * ZERO)
-    zero_bends = 3
-    zero_length = round(rppd_length(zero_resistor - 2 * 35.0, 1.0, zero_bends))
-    print(f"RZ w=1u l={zero_length:g}u  {zero_resistor / 1e3:.1f} kOhm, LHP zero at {ZERO / 1e6:g} MHz for phase "
-          f"at the crossing, {zero_bends + 1} segments (b={zero_bends})")
+    zero_resistor = 1.2 / gm6
+    zero_length = round(rppd_length(zero_resistor - 2 * 35.0, 1.0, 0))
+    print(f"RZ w=1u l={zero_length:g}u  {zero_resistor / 1e3:.1f} kOhm, 1.2/gm6 puts the zero in the LHP")
 
     # CHOPPER SWITCHES
     for name in ("S1", "S2", "S3", "S4"):

@@ -118,6 +118,31 @@ def test_phase_margin_of_a_two_pole_loop():
     assert crossing == pytest.approx(unity, rel=0.05)
 
 
+def test_phase_margin_of_a_positive_feedback_loop_is_negative():
+    frequencies = np.logspace(-1, 8, 2000)
+    negative = measure.phase_margin(frequencies, two_pole(frequencies, 1e4, 10.0, 1e6))[0]
+    positive = measure.phase_margin(frequencies, -two_pole(frequencies, 1e4, 10.0, 1e6))[0]
+    assert positive == pytest.approx(negative - 180, abs=0.2)
+    assert positive < 0
+
+
+def test_phase_margin_of_a_loop_past_minus_180_is_negative():
+    frequencies = np.logspace(-1, 8, 2000)
+    s = 1j * frequencies
+    gain = 1e4 / ((1 + s / 10.0) * (1 + s / 2e4) ** 2)
+    margin, crossing = measure.phase_margin(frequencies, gain)
+    exact = 180 - math.degrees(math.atan(crossing / 10.0) + 2 * math.atan(crossing / 2e4))
+    assert margin == pytest.approx(exact, abs=0.5)
+    assert margin < -20
+
+
+def test_phase_margin_refuses_a_right_half_plane_pole():
+    frequencies = np.logspace(-1, 8, 2000)
+    s = 1j * frequencies
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequencies, 1e4 / ((1 - s / 10.0) * (1 + s / 1e6)))
+
+
 def test_phase_margin_drops_with_a_closer_second_pole():
     frequencies = np.logspace(-1, 8, 2000)
     far = measure.phase_margin(frequencies, two_pole(frequencies, 1e4, 10.0, 1e6))[0]
