@@ -75,8 +75,23 @@ Amplifier gain at fast_hot
   never settled (stopped after 15 minutes). In ``supply_step`` a 1 us up-step pulled VBG to 0.41 V with RUN high.
   The same benches with the first-cut amplifier in the same tree settled in 112 us (133 s of run time). While RUN is
   low the loop drives OUT1 high, and at release the four times wider M6 empties VBG faster than the first stage
-  can slew OUT1 back. The amplifier went back to the first cut, and the rows are open at 77.1 dB at fast_hot
-  (73.9 dB at ss_hot), 82.6 dB at tt and 83.0 dB at slow_cold with the refitted core.
+  can slew OUT1 back. A closer look showed the 3600 um2 mirror still at NG = 0.36 V at the first release, so the
+  first stage drove OUT1 high whatever its input, and at each later firing CC pumped OUT1 to 2.36 V through the
+  floating source of M6. On the 10 ns supply step the wells at VDD lifted TAIL from 1.84 to 2.80 V. The amplifier
+  went back to the first cut for the time being (77.1 dB at fast_hot, 73.9 dB at ss_hot).
+- Attempt 3: the wells stay at TAIL, and the chopped mirror is cascoded. M3 and M4 are short (26 um by 4 um, NG
+  0.51 V at fast_hot and 0.56 V at ss_hot), so the pair keeps its drain headroom and the mirror charges quickly at
+  release, and the cascodes M3C and M4C (34 um by 2 um) take away the mirror's output conductance. The output
+  chopper stays at the pair drains, so the mirror's offset is still chopped. The cascode gate CASC comes from one
+  more 1.25 uA bias unit into a diode at the cascodes' density over 200 kohm, which leaves 0.25 V across M3 and M4.
+  The pair grew to 250 um by 4 um, M6 was resized from the tables for the new NG (104 um by 1 um), and CC
+  (2.61 pF) and RZ (3.1 kohm) were retuned. A variant that also held OUT1 low while RUN was low released
+  without a dip, but its inverter on RUN made the operating point fail at slow_cold and ff_cold, so it was dropped.
+- Result of attempt 3, ``stb`` in each phase: 94.5 dB at tt, 96.1 dB at slow_cold, 87.5 dB at fast_hot, 83.2 dB at
+  ss_hot and 96.3 dB at ff_cold, with 70.7, 73.3, 70.1, 78.0 and 68.2 degrees of margin. The held-clock start-up at
+  slow_cold settles in 112.0 us and the supply steps there move VREF by 2.67 mV with RUN high. The extra bias unit
+  takes the supply current at tt from 48.1 to 49.4 uA. The rows are met; the sign-off run of every corner and
+  sample is in the README.
 
 Solver stops in mismatch samples
 --------------------------------
