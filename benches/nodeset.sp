@@ -10,7 +10,7 @@
 .nodeset v(xdut.xbody.xstart.drag)={vdd} v(xdut.xbody.xstart.split4)={vdd} v(xdut.xbody.xstart.limit)={vdd}
 .nodeset v(xdut.xbody.xstart.base)=0.62 v(xdut.xbody.xstart.top)=0.9 v(xdut.xbody.xstart.thresh)={0.9 - 0.28 * released}
 .nodeset v(xdut.xbody.xstart.pgate)={vdd - 0.85}
-.nodeset v(xdut.xbody.xamp.out1)=0.63 v(xdut.xbody.xamp.ng)=0.63 v(xdut.xbody.xamp.casc)=0.87 v(xdut.xbody.xamp.tail)=1.26 v(xdut.xbody.xamp.pbias)={vdd - 0.88}
+.nodeset v(xdut.xbody.xamp.out1)=0.77 v(xdut.xbody.xamp.ng)=0.79 v(xdut.xbody.xamp.tail)=1.26 v(xdut.xbody.xamp.pbias)={vdd - 0.88}
 .nodeset v(xdut.xbody.p1)={p1level} v(xdut.xbody.p1b)={p2level} v(xdut.xbody.p2)={p2level} v(xdut.xbody.p2b)={p1level}
 .nodeset v(xdut.xbody.xphase.latch1)={p1level} v(xdut.xbody.xphase.latch2)={p2level}
 .nodeset v(xdut.xbody.xphase.feed1)={p1level} v(xdut.xbody.xphase.feed2)={p2level}

@@ -78,20 +78,21 @@ Amplifier gain at fast_hot
   can slew OUT1 back. A closer look showed the 3600 um2 mirror still at NG = 0.36 V at the first release, so the
   first stage drove OUT1 high whatever its input, and at each later firing CC pumped OUT1 to 2.36 V through the
   floating source of M6. On the 10 ns supply step the wells at VDD lifted TAIL from 1.84 to 2.80 V. The amplifier
-  went back to the first cut for the time being (77.1 dB at fast_hot, 73.9 dB at ss_hot).
+  went back to the first cut (77.1 dB at fast_hot, 73.9 dB at ss_hot).
 - Attempt 3: the wells stay at TAIL, and the chopped mirror is cascoded. M3 and M4 are short (26 um by 4 um, NG
   0.51 V at fast_hot and 0.56 V at ss_hot), so the pair keeps its drain headroom and the mirror charges quickly at
-  release, and the cascodes M3C and M4C (34 um by 2 um) take away the mirror's output conductance. The output
-  chopper stays at the pair drains, so the mirror's offset is still chopped. The cascode gate CASC comes from one
-  more 1.25 uA bias unit into a diode at the cascodes' density over 200 kohm, which leaves 0.25 V across M3 and M4.
-  The pair grew to 250 um by 4 um, M6 was resized from the tables for the new NG (104 um by 1 um), and CC
-  (2.61 pF) and RZ (3.1 kohm) were retuned. A variant that also held OUT1 low while RUN was low released
-  without a dip, but its inverter on RUN made the operating point fail at slow_cold and ff_cold, so it was dropped.
-- Result of attempt 3, ``stb`` in each phase: 94.5 dB at tt, 96.1 dB at slow_cold, 87.5 dB at fast_hot, 83.2 dB at
-  ss_hot and 96.3 dB at ff_cold, with 70.7, 73.3, 70.1, 78.0 and 68.2 degrees of margin. The held-clock start-up at
-  slow_cold settles in 112.0 us and the supply steps there move VREF by 2.67 mV with RUN high. The extra bias unit
-  takes the supply current at tt from 48.1 to 49.4 uA. The rows are met; the sign-off run of every corner and
-  sample is in the README.
+  release, and cascodes M3C and M4C (34 um by 2 um) take away the mirror's output conductance. The cascode gate
+  came from one more 1.25 uA bias unit into a diode over 200 kohm. The pair grew to 250 um by 4 um, M6 was resized
+  for the new NG (104 um by 1 um), and CC and RZ were retuned. Single runs gave 94.5 dB at tt, 96.1 dB at
+  slow_cold, 87.5 dB at fast_hot, 83.2 dB at ss_hot and 96.3 dB at ff_cold, 68 to 78 degrees of margin, and the
+  held-clock start-up and the supply steps at slow_cold passed.
+- Attempt 3 was withdrawn after the whole sign-off run (``.ci/run`` on a clean clone of commit e3022e4). Its
+  operating points no longer converge from the benches' guesses at every supply. The line sweep at tt fell back on
+  ngspice's transient operating point at its first point (VREF 0.476 V, so 410 mV/V), the start-up current bench
+  at fast_hot settled with RUN at 1.1 V (84.5 uA), and at the passive crossings the supply-step bench started from
+  the same fallback. The first cut's operating points converge in every bench at every corner. The rows stay open
+  at the first cut's 77.1 dB at fast_hot after three recorded attempts. A fourth attempt would start from attempt 3
+  and give its cascode node operating-point guesses that hold at every supply.
 
 Solver stops in mismatch samples
 --------------------------------

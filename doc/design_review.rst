@@ -126,9 +126,9 @@ covers it. Design failures met on the way are in ``doc/design_failures.rst``.
      - The amplifier's DC gain was 77.4 dB at fast_hot and 73.9 dB at ss_hot, against 80 dB. The finite gain
        is not chopped.
      - medium
-     - A cascoded chopped mirror with short mirror devices (attempt 3), biased by one more 1.25 uA unit, so the
-       bias takes 2.5 uA instead of the plan's 1.25 uA. 83.2 dB at ss_hot and 87.5 dB at fast_hot. Attempt 2
-       (wells at VDD) met the gain but broke the start-up at slow_cold and was withdrawn.
+     - Open after three recorded attempts. Attempt 2 (wells at VDD) broke the start-up at slow_cold, and attempt 3
+       (a cascoded chopped mirror, 83.2 dB at ss_hot) left operating points that fall back on the transient
+       solution. Both were withdrawn, and the first cut gives 77.1 dB at fast_hot.
      - ``amp_gain_1`` and ``amp_gain_2`` at every corner, ``startup_clock_held`` and ``supply_step_*`` at
        slow_cold, ``stb`` at the crossings (``doc/crossings.rst``).
    * - 15
