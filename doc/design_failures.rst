@@ -90,7 +90,7 @@ Amplifier gain at fast_hot
   operating points no longer converge from the benches' guesses at every supply. The line sweep at tt fell back on
   ngspice's transient operating point at its first point (VREF 0.476 V, so 410 mV/V), the start-up current bench
   at fast_hot settled with RUN at 1.1 V (84.5 uA), and at the passive crossings the supply-step bench started from
-  the same fallback. The first cut's operating points converge in every bench at every corner. The rows stay open
+  the same fallback. The first cut's operating points converge in every bench at the sign-off corners. The rows stay open
   at the first cut's 77.1 dB at fast_hot after three recorded attempts. A fourth attempt would start from attempt 3
   and give its cascode node operating-point guesses that hold at every supply.
 
