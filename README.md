@@ -37,8 +37,8 @@ its extraction.
 ## Results
 
 All figures below come from one run of `.ci/run` on a clean clone of commit b70ffa6 beside a copy of the shared
-folder, with an empty HOME (fixed seeds, 2026-12-25, 1558 s of wall time on 8 cores shared with one other designer's
-runs). The later commits change documents and the wording of `signoff/pending`, and add the tests of
+folder, with an empty HOME (fixed seeds, 2026-12-25, 1558 s of wall time on 8 cores shared with other
+simulations). The later commits change documents and the wording of `signoff/pending`, and add the tests of
 `layout/extraction.py`; no circuit, bench or configuration. In `signoff/wisref.toml` the core is simulated from
 its extracted layout and the other blocks from their schematics, so "extracted core" below means exactly that. No
 figure comes from a model yet. The worst value over the corners tt, slow_cold and fast_hot is given, with the corner
