@@ -170,3 +170,16 @@ Start-up circuit fired again on supply steps
   floating through that delay rode up with TAIL and made the circuit oscillate at slow_cold.
 - Runs: ``supply_step`` 2.31, 2.70 and 1.88 mV at tt, slow_cold and fast_hot, RUN at 0.988 of the supply or more;
   ``startup_hold`` at slow_cold 112.0 us; ``startup`` at slow_cold 111.8 us; ``start_off`` at fast_hot 0.734 uA.
+
+Phase margin of a loop that is not stable
+-----------------------------------------
+
+- Seen: with the output chopper's phases exchanged (a positive-feedback loop) the ``stb`` figure at tt was
+  250 degrees, and with the Miller cap on the diode side of the mirror, whose loop gain leads by up to 170 degrees
+  below the crossing, it was 309 degrees. Both passed the 55-degree rows.
+- Cause: ``phase_margin`` took 180 degrees plus the unwrapped phase at the crossing, less whole turns of the phase
+  at the lowest frequency, which is right only for a negative-feedback loop whose phase lags.
+- Fix: a loop whose gain is negative at the lowest frequency gets its margin 180 degrees lower, below zero, and a
+  phase that leads its low-frequency value by more than 60 degrees below the crossing is refused as having no
+  phase margin. ``tests/test_measure.py`` holds both cases and a loop past -180 degrees; the working loop's figures
+  did not move (66.8 degrees at tt in the run that checked it).
