@@ -5,7 +5,7 @@ CONFIG := signoff/wisref.toml
 CORNER ?= tt
 BENCH ?= chop
 
-.PHONY: all tables core layout picture test signoff sim mismatch-split crossings clean
+.PHONY: all tables core layout picture test signoff sim mismatch-split crossings model-records datasheet clean
 
 all: tables layout
 
@@ -55,6 +55,17 @@ crossings: tables layout
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Outside CI: the model's long records (VOUT at every trim code and temperature, ripple over duty cycle and
+# clock, yield against sigma) from one model run at tt, committed in model/records with the run's name
+model-records: tables layout
+	signoff sim $(CONFIG) model --corner tt --out build/model
+	$(PYTHON) model/records.py build/model/spec/model/tt/model_fit.json model/records --name "$$(git rev-parse --short HEAD) at tt"
+
+# The datasheet from the last sign-off runs of both configurations; RUN names the commit they were made at
+datasheet:
+	$(if $(RUN),,$(error give RUN=<commit of the sign-off run>))
+	$(PYTHON) doc/make_datasheet.py --run $(RUN) build/signoff/wisref build/signoff/wisref_core
 
 clean:
 	rm -rf build

@@ -293,3 +293,22 @@ def test_bench_needs_signoff(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
         monkeypatch.delenv(name, raising=False)
     assert bench.main([]) == 1
+
+
+# RECORDS
+def test_trim_records_step_down_with_the_code():
+    from model import records
+    chopped = np.zeros(len(records.TEMPERATURES))
+    _, transfer = records.trim_records(CORE, IDEAL, chopped)
+    values = [value for _, value in transfer]
+    assert len(values) == 16
+    assert all(np.diff(values) < 0)
+
+
+def test_records_refuse_a_garbled_run(tmp_path):
+    from model import records
+    (tmp_path / "fit.json").write_text('{"core": {}}')
+    with pytest.raises(SystemExit):
+        records.load(tmp_path / "fit.json")
+    with pytest.raises(SystemExit):
+        records.load(tmp_path / "missing.json")

@@ -1,0 +1,2 @@
+* The cells of bench chop
+* wisref_core, extracted by the project

@@ -1,0 +1,2 @@
+* The cells of bench noise
+* wisref_core, extracted by the project
