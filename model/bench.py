@@ -16,6 +16,7 @@ from model import blocks, equations, fitting  # noqa: E402
 
 DENSE_CURRENT = 6.7e-6 / 32     # Q1's unit current at 27 C
 SPARSE_CURRENT = 1.38e-6 / 256  # Q2's
+DENSITY_SPREAD = 1.2            # a second unit at each density gives the local slope of VBE against current
 CHOP_PERIOD = 5e-6
 AREA_SIGMA = 0.10               # the kit's npn13G2 draws 10 % of the area for each instance
 # rppd local variation from the kit's card (smm_rsh in % um, smm_w and smm_l in um^1.5)
@@ -49,20 +50,20 @@ def spot(frequencies, density, frequency):
 
 # BLOCK RUNS AND FITS
 def device_fit(folder, header, netlist):
-    blocks.run_deck(folder, "devices", blocks.devices_deck(header, netlist, DENSE_CURRENT, SPARSE_CURRENT))
-    temperatures, (dense_v, sparse_v, dense_leak, sparse_leak, unit_i, trim_i) = \
-        blocks.joined_sweep(folder, "devices_up.dat", "devices_down.dat", 6)
-    dense_junction = DENSE_CURRENT - dense_leak
-    sparse_junction = SPARSE_CURRENT - sparse_leak
-    bipolar = fitting.fit_bipolar(temperatures, [dense_junction, sparse_junction], [dense_v, sparse_v], DENSE_CURRENT)
-    unit = fitting.fit_resistor(temperatures, -0.01 / unit_i)
-    trim = fitting.fit_resistor(temperatures, -0.01 / trim_i)
-    return temperatures, {
-        "bipolar": bipolar, "unit": unit, "trim": trim,
-        "leak1": fitting.fit_leakage(temperatures, dense_leak),
-        "leak2": fitting.fit_leakage(temperatures, sparse_leak),
-        "leak2_hot_a": float(sparse_leak[-1]),
-    }
+    blocks.run_deck(folder, "devices", blocks.devices_deck(header, netlist, DENSE_CURRENT, SPARSE_CURRENT, DENSITY_SPREAD))
+    temperatures, columns = blocks.joined_sweep(folder, "devices_up.dat", "devices_down.dat", 10)
+    voltages, leaks, (unit_i, trim_i) = columns[0:4], columns[4:8], columns[8:10]
+    ptat = (temperatures + equations.KELVIN) / (equations.NOMINAL_C + equations.KELVIN)
+    fitted = {}
+    for group, index, current in (("1", 0, DENSE_CURRENT), ("2", 2, SPARSE_CURRENT)):
+        forced = [current * ptat, current * DENSITY_SPREAD * ptat]
+        junctions = [forced[0] - leaks[index], forced[1] - leaks[index + 1]]
+        fitted["bipolar" + group] = fitting.fit_bipolar(temperatures, junctions, voltages[index:index + 2], current)
+        fitted["leak" + group] = fitting.fit_leakage(temperatures, leaks[index])
+    fitted["unit"] = fitting.fit_resistor(temperatures, -0.01 / unit_i)
+    fitted["trim"] = fitting.fit_resistor(temperatures, -0.01 / trim_i)
+    fitted["leak2_hot_a"] = float(leaks[2][-1])
+    return temperatures, fitted
 
 
 def amplifier_errors(folder, header, netlist, vdd, core, devices, temperatures, celsius):
@@ -186,7 +187,7 @@ def evaluate(folder, header, netlist, vdd, celsius):
         "noise_1k_spice_nv": spice_spot * 1e9,
         "noise_white_nv": densities["white"]["chopped"] * 1e9,
         "noise_10hz_chopped_nv": densities["flicker"]["chopped"] * 1e9,
-        "vbe_fit_worst_uv": devices["bipolar"]["worst_v"] * 1e6,
+        "vbe_fit_worst_uv": max(devices["bipolar1"]["worst_v"], devices["bipolar2"]["worst_v"]) * 1e6,
     }
     record = {"core": core, "devices": devices, "figures": figures,
               "amplifier": {phase: {key: list(map(float, value)) for key, value in data.items()} for phase, data in amplifier.items()}}

@@ -212,17 +212,20 @@ def sweep_lines(vectors, stem):
             f"dc temp 25 -40 -5\nwrdata {stem}_down.dat {vectors}\n")
 
 
-def devices_deck(header_path, netlist_path, dense_current, sparse_current):
-    return header(header_path, netlist_path, "model block run: one bipolar unit at each density, rppd segments") + f"""
+def devices_deck(header_path, netlist_path, dense_current, sparse_current, spread=1.2):
+    """Two units at each of Q1's and Q2's densities, fed PTAT currents as in the core, one of them `spread` times
+    the other; rppd segments near VCORE with 10 mV across."""
+    units = ""
+    for name, current in (("dense", dense_current), ("sparse", sparse_current)):
+        for suffix, scale in (("", 1.0), ("up", spread)):
+            node = f"q{name}{suffix}"
+            units += (f"B{node} 0 {node} I = {current * scale:.6e} * (temper + 273.15) / 300.15\n"
+                      f"X{node} {node} {node} 0 sub{node} npn13G2 Nx=1 selft=0\n"
+                      f"VSUB{node} sub{node} 0 0\n")
+    return header(header_path, netlist_path, "model block run: bipolar units at each density, rppd segments") + f"""
 * BIPOLAR UNITS, SUBSTRATE THROUGH AMMETERS
-IDENSE 0 qdense {dense_current:.6e}
-XQDENSE qdense qdense 0 subdense npn13G2 Nx=1 selft=0
-VSUBDENSE subdense 0 0
-ISPARSE 0 qsparse {sparse_current:.6e}
-XQSPARSE qsparse qsparse 0 subsparse npn13G2 Nx=1 selft=0
-VSUBSPARSE subsparse 0 0
-
-* RPPD SEGMENTS NEAR VCORE, 10 MV ACROSS
+{units}
+* RPPD SEGMENTS NEAR VCORE
 VUNITA unita 0 0.9
 VUNITB unitb 0 0.89
 XUNIT unita unitb 0 rppd w=1u l=14u b=0
@@ -231,7 +234,7 @@ VTRIMB trimb 0 0.89
 XTRIM trima trimb 0 rppd w=1u l=0.52u b=0
 
 .control
-{sweep_lines("v(qdense) v(qsparse) i(vsubdense) i(vsubsparse) i(vunita) i(vtrima)", "devices")}.endc
+{sweep_lines("v(qdense) v(qdenseup) v(qsparse) v(qsparseup) i(vsubqdense) i(vsubqdenseup) i(vsubqsparse) i(vsubqsparseup) i(vunita) i(vtrima)", "devices")}.endc
 .end
 """
 

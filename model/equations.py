@@ -49,11 +49,14 @@ def resistance(params, celsius):
 
 
 def leakage(params, celsius):
-    """Collector-substrate leakage of one unit, exp of a quadratic in T; zero where the run saw none."""
+    """Collector-substrate current of one unit: a junction's T^3 exp(-EG/kT) law above a constant floor (the
+    solver's conductance across the junction); zero where the run saw none."""
     if params is None:
         return np.zeros_like(np.asarray(celsius, dtype=float))
-    step = np.asarray(celsius, dtype=float) - NOMINAL_C
-    return np.exp(params["a"] + params["b"] * step + params["c"] * step ** 2)
+    kelvin = np.asarray(celsius, dtype=float) + KELVIN
+    nominal = NOMINAL_C + KELVIN
+    law = (kelvin / nominal) ** 3 * np.exp(params["eg"] / (BOLTZMANN / CHARGE) * (1 / nominal - 1 / kelvin))
+    return params["floor"] + params["i27"] * law
 
 
 # CORE
@@ -73,7 +76,7 @@ def branch_resistances(core, unit_ohms, trim_ohms, tap):
 def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None):
     """VBG of the core held by an amplifier that leaves VA - VB = error.
 
-    VA = VBE1(I1/N1 - leak), VC = VBE2(I2/N2 - leak), VCORE = VA + I1 R2A, VB = VCORE - I2 R2B(top),
+    VA = VBE1(I1/N1 - leak), VC = VBE2(I2/N2 - leak), each VBE with the parameters fitted at its own density, VCORE = VA + I1 R2A, VB = VCORE - I2 R2B(top),
     VB - I2 R(bottom) = VC and VBG = VCORE + R4 (I1 + I2 + VCORE/R5). `shifts` adds small changes for the
     spread and noise terms: relative resistance of a group, log of a group's saturation current, or a voltage
     in series with a branch.
@@ -90,7 +93,9 @@ def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None):
     if "R3" in shifts:
         branch["bottom"] += core["R3"] * unit * shifts["R3"]
     thermal = float(thermal_voltage(celsius))
-    nf = float(emission(devices["bipolar"], celsius))
+    bipolar1, bipolar2 = devices["bipolar1"], devices["bipolar2"]
+    nf1 = float(emission(bipolar1, celsius))
+    nf2 = float(emission(bipolar2, celsius))
     leak1 = float(leakage(devices.get("leak1"), celsius))
     leak2 = float(leakage(devices.get("leak2"), celsius))
 
@@ -100,8 +105,8 @@ def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None):
         junction2 = current2 / core["Q2"] - leak2
         if junction1 <= 0 or junction2 <= 0:
             return None
-        va = float(vbe(devices["bipolar"], junction1, celsius)) - nf * thermal * shifts.get("Q1", 0.0)
-        vc = float(vbe(devices["bipolar"], junction2, celsius)) - nf * thermal * shifts.get("Q2", 0.0)
+        va = float(vbe(bipolar1, junction1, celsius)) - nf1 * thermal * shifts.get("Q1", 0.0)
+        vc = float(vbe(bipolar2, junction2, celsius)) - nf2 * thermal * shifts.get("Q2", 0.0)
         vcore = va + current1 * branch["R2A"] + shifts.get("series_a", 0.0)
         vb = vcore - current2 * branch["top"] - shifts.get("series_b", 0.0)
         return current1, current2, va, vb, vc, vcore
@@ -136,9 +141,9 @@ def load_resistance(core, devices, celsius, tap=8):
     point = solve_core(core, devices, celsius, tap)
     unit = resistance(devices["unit"], celsius)
     branch = branch_resistances(core, unit, resistance(devices["trim"], celsius), tap)
-    diode = float(emission(devices["bipolar"], celsius) * thermal_voltage(celsius))
-    first = branch["R2A"] + diode / point["i1"]
-    second = branch["top"] + branch["bottom"] + diode / point["i2"]
+    thermal = float(thermal_voltage(celsius))
+    first = branch["R2A"] + float(emission(devices["bipolar1"], celsius)) * thermal / point["i1"]
+    second = branch["top"] + branch["bottom"] + float(emission(devices["bipolar2"], celsius)) * thermal / point["i2"]
     return branch["R4"] + 1 / (1 / branch["R5"] + 1 / first + 1 / second)
 
 

@@ -70,15 +70,27 @@ def fit_resistor(temperatures, ohms):
 
 
 def fit_leakage(temperatures, currents):
-    """exp(a + b dT + c dT^2) through the points where the unit leaks measurably; None if it never does."""
+    """Floor, current at 27 C and activation energy of the leakage law; None if the unit never leaks measurably."""
     check_sweep(temperatures, currents)
     temperatures = np.asarray(temperatures, dtype=float)
     currents = np.asarray(currents, dtype=float)
-    seen = currents > LEAK_FLOOR
-    if np.count_nonzero(seen) < 4:
+    if np.count_nonzero(currents > LEAK_FLOOR) < 4:
         return None
-    c, b, a = np.polyfit(temperatures[seen] - equations.NOMINAL_C, np.log(currents[seen]), 2)
-    return {"a": float(a), "b": float(b), "c": float(c)}
+    floor = max(float(np.min(currents)), 0.0)
+
+    def params(vector):
+        return {"floor": floor * vector[0], "i27": floor * vector[1] + 1e-30, "eg": vector[2]}
+
+    def residual(vector):
+        return equations.leakage(params(vector), temperatures) / np.maximum(currents, LEAK_FLOOR) - 1
+
+    solution = least_squares(residual, [0.5, 0.5, 1.1], bounds=([0, 0, 0.1], [2, np.inf, 3]), xtol=1e-14,
+                             ftol=1e-14, max_nfev=20000)
+    if not solution.success:
+        raise FitError(f"the leakage fit did not converge: {solution.message}")
+    fitted = params(solution.x)
+    fitted["worst_rel"] = float(np.max(np.abs(solution.fun)))
+    return fitted
 
 
 def corner_frequency(frequencies, magnitudes):

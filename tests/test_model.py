@@ -14,8 +14,10 @@ CASES = ROOT / "tests" / "cases" / "model"
 KELVIN = 273.15
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19
 
+BIPOLAR = {"vbe27": 0.65, "eg": 1.12, "xti": 3.0, "nf": 1.0, "tnf": 0.0, "iref": 1e-7}
 IDEAL = {
-    "bipolar": {"vbe27": 0.65, "eg": 1.12, "xti": 3.0, "nf": 1.0, "tnf": 0.0, "iref": 1e-7},
+    "bipolar1": BIPOLAR,
+    "bipolar2": BIPOLAR,
     "unit": {"r27": 1e4, "tc1": 0.0, "tc2": 0.0},
     "trim": {"r27": 500.0, "tc1": 0.0, "tc2": 0.0},
     "leak1": None,
@@ -30,20 +32,20 @@ def test_thermal_voltage_at_27c():
 
 
 def test_vbe_meets_its_anchor():
-    assert equations.vbe(IDEAL["bipolar"], 1e-7, 27.0) == pytest.approx(0.65, abs=1e-12)
-    assert equations.vbe(IDEAL["bipolar"], 1e-6, 27.0) == pytest.approx(0.65 + 25.865e-3 * math.log(10), rel=1e-4)
+    assert equations.vbe(BIPOLAR, 1e-7, 27.0) == pytest.approx(0.65, abs=1e-12)
+    assert equations.vbe(BIPOLAR, 1e-6, 27.0) == pytest.approx(0.65 + 25.865e-3 * math.log(10), rel=1e-4)
 
 
 def test_ptat_slope_is_k_over_q_ln_ratio():
     ratio = 8 * 63 / 13
-    slope = (equations.delta_vbe(IDEAL["bipolar"], ratio, 1e-7, 28.0)
-             - equations.delta_vbe(IDEAL["bipolar"], ratio, 1e-7, 27.0))
+    slope = (equations.delta_vbe(BIPOLAR, ratio, 1e-7, 28.0)
+             - equations.delta_vbe(BIPOLAR, ratio, 1e-7, 27.0))
     assert slope == pytest.approx(K_OVER_Q * math.log(ratio), rel=1e-6)
     assert slope > 0
 
 
 def test_vbe_falls_about_two_millivolts_a_kelvin():
-    slope = equations.vbe(IDEAL["bipolar"], 1e-7, 28.0) - equations.vbe(IDEAL["bipolar"], 1e-7, 27.0)
+    slope = equations.vbe(BIPOLAR, 1e-7, 28.0) - equations.vbe(BIPOLAR, 1e-7, 27.0)
     # (VBE - EG - XTI VT) / T for this card
     expected = (0.65 - 1.12 - 3.0 * 25.865e-3) / (27.0 + KELVIN)
     assert slope == pytest.approx(expected, rel=0.02)
@@ -57,8 +59,11 @@ def test_resistance_law():
 
 
 def test_leakage_law_and_absence():
-    params = {"a": math.log(1e-12), "b": 0.07, "c": 0.0}
-    assert equations.leakage(params, 37.0) == pytest.approx(1e-12 * math.exp(0.7))
+    params = {"floor": 1e-13, "i27": 1e-12, "eg": 1.12}
+    kelvin, nominal = 125.0 + KELVIN, 27.0 + KELVIN
+    expected = 1e-13 + 1e-12 * (kelvin / nominal) ** 3 * math.exp(1.12 / K_OVER_Q * (1 / nominal - 1 / kelvin))
+    assert equations.leakage(params, 125.0) == pytest.approx(expected)
+    assert equations.leakage(params, 27.0) == pytest.approx(1.1e-12)
     assert equations.leakage(None, 125.0) == 0.0
 
 
@@ -91,7 +96,7 @@ def test_error_gain_sign_and_size():
 
 
 def test_leakage_lifts_the_ptat_branch():
-    leaky = dict(IDEAL, leak2={"a": math.log(2e-10), "b": 0.0, "c": 0.0})
+    leaky = dict(IDEAL, leak2={"floor": 2e-10, "i27": 0.0, "eg": 1.1})
     assert equations.solve_core(CORE, leaky, 27.0)["vbg"] != equations.solve_core(CORE, IDEAL, 27.0)["vbg"]
 
 
@@ -218,11 +223,11 @@ def test_resistor_fit():
 
 def test_leakage_fit():
     temperatures = np.arange(-40.0, 125.1, 5.0)
-    params = {"a": math.log(1e-12), "b": 0.08, "c": -1e-4}
+    params = {"floor": 5e-13, "i27": 2e-13, "eg": 1.05}
     leak = equations.leakage(params, temperatures)
-    leak[:6] = 0.0
     fitted = fitting.fit_leakage(temperatures, leak)
-    assert fitted["b"] == pytest.approx(0.08, rel=1e-6)
+    assert fitted["eg"] == pytest.approx(1.05, rel=1e-3)
+    assert equations.leakage(fitted, 125.0) == pytest.approx(equations.leakage(params, 125.0), rel=1e-3)
     assert fitting.fit_leakage(temperatures, np.zeros_like(temperatures)) is None
 
 
