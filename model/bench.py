@@ -73,18 +73,18 @@ def amplifier_errors(folder, header, netlist, vdd, core, devices, temperatures, 
     fits = {name: np.polyfit(step, [point[name] for point in first], 4) for name in ("va", "vbg", "load")}
     load_ohms = equations.load_resistance(core, devices, celsius)
     deck = blocks.amplifier_deck(header, netlist, vdd, blocks.polynomial(fits["va"]), blocks.polynomial(fits["vbg"]),
-                                 blocks.polynomial(fits["load"]), load_ohms)
-    blocks.run_deck(folder, "amplifier", deck)
+                                 blocks.polynomial(fits["load"]), load_ohms, celsius)
+    log = blocks.run_deck(folder, "amplifier", deck)
     result = {}
     for phase in ("p1", "p2"):
         swept, (error, output) = blocks.joined_sweep(folder, f"amp_{phase}_up.dat", f"amp_{phase}_down.dat", 2)
-        _, (error_step, output_step) = blocks.joined_sweep(folder, f"amp_{phase}_step_up.dat", f"amp_{phase}_step_down.dat", 2)
         if not np.allclose(swept, temperatures):
             raise ModelError("the amplifier sweep does not cover the device sweep's temperatures")
-        gain = (output_step - output) / (error_step - error)
-        if np.any(gain <= 0):
+        moved = blocks.printed(log, f"{phase}_step_output") - np.interp(celsius, temperatures, output)
+        gain = moved / (blocks.printed(log, f"{phase}_step_error") - np.interp(celsius, temperatures, error))
+        if gain <= 0:
             raise ModelError(f"the amplifier in {phase} shows a gain that is not positive")
-        result[phase] = {"error": error, "gain": gain}
+        result[phase] = {"error": error, "gain": float(gain)}
     return result
 
 
@@ -170,8 +170,8 @@ def evaluate(folder, header, netlist, vdd, celsius):
         "phase_offset_transistor_mv": float(np.interp(celsius, temperatures, transistor_offset)) * 1e3,
         "chopped_error_uv": float(mean_error(celsius)) * 1e6,
         "error_gain": gain,
-        "amp_gain_p1_db": float(20 * np.log10(np.interp(celsius, temperatures, amplifier["p1"]["gain"]))),
-        "amp_gain_p2_db": float(20 * np.log10(np.interp(celsius, temperatures, amplifier["p2"]["gain"]))),
+        "amp_gain_p1_db": float(20 * np.log10(amplifier["p1"]["gain"])),
+        "amp_gain_p2_db": float(20 * np.log10(amplifier["p2"]["gain"])),
         "leak_q2_125c_na": devices["leak2_hot_a"] * core["Q2"] * 1e9,
         "filter_tau_us": tau * 1e6,
         "ripple_mv": equations.ripple_pp(offset, CHOP_PERIOD, tau) * 1e3,
@@ -190,7 +190,7 @@ def evaluate(folder, header, netlist, vdd, celsius):
         "vbe_fit_worst_uv": max(devices["bipolar1"]["worst_v"], devices["bipolar2"]["worst_v"]) * 1e6,
     }
     record = {"core": core, "devices": devices, "figures": figures,
-              "amplifier": {phase: {key: list(map(float, value)) for key, value in data.items()} for phase, data in amplifier.items()}}
+              "amplifier": {phase: {"error": list(map(float, data["error"])), "gain": data["gain"]} for phase, data in amplifier.items()}}
     return temperatures, transistors, model, figures, record
 
 

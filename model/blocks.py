@@ -239,7 +239,7 @@ XTRIM trima trimb 0 rppd w=1u l=0.52u b=0
 """
 
 
-def amplifier_deck(header_path, netlist_path, vdd, va_poly, vbg_poly, load_poly, load_ohms, step=0.01):
+def amplifier_deck(header_path, netlist_path, vdd, va_poly, vbg_poly, load_poly, load_ohms, celsius, step=0.01):
     """The amplifier in each frozen phase with a bench servo on VB that holds its output at the core's VBG(T)
     plus `offset`; its load draws the core and divider current and has the core's small-signal resistance.
     VA follows the core's VA(T)."""
@@ -262,19 +262,20 @@ BSERVO vb 0 V = v(va) + v(vbga) - ({vbg_poly}) - offset
 
 .control
 save va vb vbga
-{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p1")}alterparam offset={step}
-reset
-save va vb vbga
-{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p1_step")}alterparam chopphase=1
+{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p1")}{step_lines("p1", step, celsius)}alterparam chopphase=1
 alterparam offset=0
 reset
 save va vb vbga
-{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p2")}alterparam offset={step}
-reset
-save va vb vbga
-{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p2_step")}.endc
+{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p2")}{step_lines("p2", step, celsius)}.endc
 .end
 """
+
+
+def step_lines(phase, step, celsius):
+    """An operating point at the corner's temperature with the output moved by `step`, for the gain."""
+    return (f"alterparam offset={step}\nreset\noption temp={celsius}\nop\n"
+            f"let {phase}_step_error = v(va) - v(vb)\nlet {phase}_step_output = v(vbga)\n"
+            f"print {phase}_step_error {phase}_step_output\n")
 
 
 def amplifier_noise_deck(header_path, netlist_path, vdd, va, error, load, celsius):
