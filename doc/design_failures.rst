@@ -183,3 +183,28 @@ Phase margin of a loop that is not stable
   phase that leads its low-frequency value by more than 60 degrees below the crossing is refused as having no
   phase margin. ``tests/test_measure.py`` holds both cases and a loop past -180 degrees; the working loop's figures
   did not move (66.8 degrees at tt in the run that checked it).
+
+Model short at the hot end
+--------------------------
+
+- Seen: the first model run at tt (commit 70f036c) stayed within 0.07 mV of the transistor sweep up to 85 C and
+  fell 0.54 mV under it at 125 C. VC of the model sat 0.11 mV above the transistors' there, with VA and the
+  amplifier's error equal.
+- Cause: two fits. The collector-substrate leakage was taken as the exponential of a quadratic in T through the
+  whole sweep, which bent to fit the solver's constant floor of about 0.6 pA a unit at the cold end and gave 27 %
+  too little leakage at 125 C (6 nA over the 256 units of Q2). And one VBE law with one emission coefficient was
+  fitted through units at fixed currents of Q1's and Q2's densities, whose chord slope misses the local one where
+  PTAT currents run 30 % above their 27 C value.
+- Fix: the leakage is a floor plus a junction's T^3·exp(-EG/kT) law, and each density gets its own VBE law, fitted
+  to two units fed PTAT currents 1.2 times apart. The error at tt fell to 0.23 mV (0.20 mV at slow_cold) at
+  commit 6f580cc.
+
+Amplifier gain run of the model at fast_hot
+-------------------------------------------
+
+- Seen: with the fits above, the model bench at fast_hot stopped in the amplifier block run (operating point
+  failed with gmin and source stepping) at the start of the sweep from 25 C down with the output stepped 10 mV.
+- Cause: the stepped sweep started afresh from the nodeset at an output that the unstepped solution did not seed.
+  Looser tolerances did not help.
+- Fix: the gain is taken from one operating point at the corner's temperature with the step, against the
+  unstepped sweep there, which is all that the model reports. fast_hot then gave 0.29 mV (commit 5140091).
