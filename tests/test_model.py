@@ -317,3 +317,61 @@ def test_records_refuse_a_garbled_run(tmp_path):
         records.load(tmp_path / "fit.json")
     with pytest.raises(SystemExit):
         records.load(tmp_path / "missing.json")
+
+
+# MORE KNOWN ANSWERS
+def test_saturation_current_law():
+    is27 = 1e-7 * math.exp(-0.65 / 25.865e-3)
+    assert equations.saturation_current(BIPOLAR, 27.0) == pytest.approx(is27, rel=1e-4)
+    kelvin, nominal = 127.0 + KELVIN, 27.0 + KELVIN
+    expected = is27 * (kelvin / nominal) ** 3 * math.exp(-1.12 * (1 - kelvin / nominal) / (K_OVER_Q * kelvin))
+    assert equations.saturation_current(BIPOLAR, 127.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_emission_coefficient_law():
+    params = dict(BIPOLAR, nf=1.02, tnf=1e-4)
+    assert equations.emission(params, 127.0) == pytest.approx(1.02 * 1.01)
+    assert equations.emission(params, -73.0) == pytest.approx(1.02 * 0.99)
+
+
+def test_branch_resistances_split_the_taps():
+    branch = equations.branch_resistances(CORE, 1e4, 500.0, 3)
+    assert branch["top"] == pytest.approx(63e4 + 12 * 500.0)
+    assert branch["bottom"] == pytest.approx(3 * 500.0 + 19e4)
+    assert branch["R2A"] == pytest.approx(13e4)
+    assert (branch["R4"], branch["R5"]) == (4e4, 24e4)
+
+
+def test_load_resistance_formula():
+    point = equations.solve_core(CORE, IDEAL, 27.0)
+    first = 13e4 + 25.865e-3 / point["i1"]
+    second = 63e4 + 15 * 500.0 + 19e4 + 25.865e-3 / point["i2"]
+    expected = 4e4 + 1 / (1 / 24e4 + 1 / first + 1 / second)
+    assert equations.load_resistance(CORE, IDEAL, 27.0) == pytest.approx(expected, rel=1e-3)
+
+
+def test_vout_curve_follows_the_error():
+    temperatures = np.array([0.0, 27.0, 50.0])
+    plain = equations.vout_curve(CORE, IDEAL, temperatures)
+    shifted = equations.vout_curve(CORE, IDEAL, temperatures, lambda t: np.full(len(t), 1e-4))
+    gain = equations.error_gain(CORE, IDEAL, 27.0)
+    assert shifted[1] - plain[1] == pytest.approx(gain * 1e-4, rel=1e-2)
+
+
+def test_root_sum_square():
+    assert equations.root_sum_square([3.0, -4.0]) == 5.0
+
+
+def test_spice_numbers():
+    assert blocks.spice_number("14u") == pytest.approx(14e-6)
+    assert blocks.spice_number("0.52u") == pytest.approx(0.52e-6)
+    assert blocks.spice_number("2meg") == pytest.approx(2e6)
+    assert blocks.spice_number("1.5e-3") == pytest.approx(1.5e-3)
+    with pytest.raises(blocks.BlockError):
+        blocks.spice_number("u14")
+
+
+def test_top_text_has_the_body_and_no_includes():
+    text = blocks.top_text()
+    assert ".subckt wisref_body" in text and ".subckt wisref " in text
+    assert ".include" not in text.lower()
