@@ -51,8 +51,9 @@ per-phase offset that chopping turns into a square wave at VBG.
 Results
 -------
 
-Runs: ``signoff sim signoff/wisref.toml model`` at each corner, at commit 70f036c (circuits as at b50e85b),
-extracted core. The locked row judges tt only, and an own stretch row prints the other corners.
+Runs: ``signoff sim signoff/wisref.toml model`` at each corner, at commit 5140091 (circuits as at b50e85b),
+extracted core, 45 to 57 s of CPU time each. The locked row judges tt only, and an own stretch row prints the other
+corners.
 
 .. list-table::
    :header-rows: 1
@@ -62,19 +63,19 @@ extracted core. The locked row judges tt only, and an own stretch row prints the
      - slow_cold
      - fast_hot
    * - Largest |model - transistors|, -40 to 125 C
-     - 0.539 mV
-     - 0.625 mV
-     - 0.403 mV
+     - 0.226 mV
+     - 0.196 mV
+     - 0.287 mV
    * - VOUT at the corner's temperature, model and transistors
-     - 1.2138, 1.2138 V
+     - 1.2137, 1.2138 V
      - 1.2179, 1.2180 V
-     - 1.2069, 1.2073 V
+     - 1.2076, 1.2073 V
    * - Box TC over -40 to 125 C, model and transistors
-     - 8.07, 7.65 ppm/C
-     - 17.8, 20.5 ppm/C
-     - 16.1, 15.7 ppm/C
+     - 7.33, 7.65 ppm/C
+     - 21.8, 20.5 ppm/C
+     - 15.1, 15.7 ppm/C
    * - Amplifier gain in phase 1 and 2 at the corner's temperature
-     - 82.8, 82.5 dB
+     - 84.3, 84.1 dB
      - 80.6, 80.6 dB
      - 77.1, 77.1 dB
    * - Q2 leakage at 125 C (256 units)
@@ -89,11 +90,17 @@ extracted core. The locked row judges tt only, and an own stretch row prints the
      - 411, 421 nV/rtHz
      - 374, 382 nV/rtHz
      - 475, 489 nV/rtHz
+   * - Worst residual of the VBE fits
+     - 18 uV
+     - 37 uV
+     - 19 uV
 
-At tt the model stays within 0.07 mV of the transistors up to 85 C and falls 0.54 mV under them at 125 C, where
-the leakage and the amplifier's error grow fastest. The mismatch split measured with the kit's own draws
-(doc/mismatch_split.rst) is 1.13 mV for the resistors and 3.01 mV for the bipolars, against 1.04 and 3.17 mV
-here.
+At tt the model stays within 0.07 mV of the transistors below 90 C and rises to 0.23 mV above them at 125 C. The
+transistor sweep itself steps by about 0.05 mV between 85 and 90 C in every run, which the model does not follow.
+The mismatch split measured with the kit's own draws (doc/mismatch_split.rst) is 1.13 mV for the resistors and
+3.01 mV for the bipolars at tt, against 1.04 and 3.17 mV here. The amplifier's gain differs from the ``stb`` figure
+(82.6 dB at tt) because the model's run loads the output with the core's current and small-signal resistance
+instead of the core itself.
 
 Ripple and duty cycle
 ---------------------
@@ -118,6 +125,6 @@ Records
 -------
 
 ``make model-records`` renews model/records from a model run at tt: VOUT at every trim code and temperature
-(steps of 1.96 to 2.12 mV, monotonic, 6.7 ppm/C at code 0111 and 8.1 ppm/C at code 1000), the trim transfer at
+(steps of 1.96 to 2.12 mV, monotonic, 7.9 ppm/C at code 0111 and 7.3 ppm/C at code 1000), the trim transfer at
 27 C, the ripple over duty cycle and clock frequency, and yield against sigma for windows of 5 to 20 mV. The
 file model/records/RUN names the run.
