@@ -5,7 +5,7 @@ CONFIG := signoff/wisref.toml
 CORNER ?= tt
 BENCH ?= chop
 
-.PHONY: all tables core layout picture test signoff sim mismatch-split crossings model-records datasheet clean
+.PHONY: all tables core layout picture test signoff sim mismatch-split crossings model-records datasheet logic flow clean
 
 all: tables layout
 
@@ -35,8 +35,19 @@ picture: build/gds/wisref_core.gds
 test: tables
 	$(PYTHON) -m pytest -q tests
 
-signoff: tables layout
+signoff: tables layout logic
 	signoff run $(CONFIG)
+
+# The RTL compiled for the d_cosim bench logic_chop
+logic: build/logic/wisref_ctrl_cosim.vvp
+
+build/logic/wisref_ctrl_cosim.vvp: rtl/wisref_ctrl.sv benches/logic/wisref_ctrl_cosim.sv
+	mkdir -p build/logic
+	iverilog -g2012 -s wisref_ctrl_cosim -o $@ $^
+
+# The control logic through the stock OpenROAD flow, as the bench flow runs it
+flow:
+	$(PYTHON) flow/run.py
 
 # Outside CI: the mismatch spread of VOUT split by device group, recorded in doc/mismatch_split.rst
 mismatch-split:
