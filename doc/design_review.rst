@@ -66,12 +66,14 @@ as it was, and the right-hand column names the row or run of ``signoff/wisref.to
      - medium
      - At least 80 dB in each phase. The model takes gain and leakage from block runs. The first cut reaches
        82.9 dB at tt and 77.4 dB at fast_hot, so the gain rows stay open.
-     - ``amp_gain_1`` and ``amp_gain_2`` at every corner. The model row is not built yet.
+     - ``amp_gain_1`` and ``amp_gain_2`` at every corner. The ``model`` row at tt, whose block runs take
+       the amplifier's error in each phase and the Q2 leakage over -40 to 125 C.
    * - 9
      - ``ready`` of the control logic can rise before VDD has settled when reset is released early.
      - medium
      - Reset stays asserted until VDD is above 2.7 V, and ``ready`` counts from its release.
-     - Not built yet: the control logic and its testbench are on the pending list.
+     - ``logic_bench`` (the self-checking testbench checks that ``ready`` rises exactly 2048 clocks after
+       reset release and never earlier, through resets during the count) and ``logic_reset``.
    * - 10
      - With CLK held, VBG near 0 and an adverse offset of 1.5 mV, the stage-2 NMOS sinks its whole load, so a
        1 uA kick into VBG never starts the loop. A kick released at 0.6 V still fails at -40 C.
@@ -167,3 +169,16 @@ covers it. Design failures met on the way are in ``doc/design_failures.rst``.
      - The tree and its inverters moved to a block of their own, ``wisref_trim``, which stays schematic. The
        core's ports are VBG, VA, tap0 to tap15 and VSS.
      - ``tests/test_sizing.py`` (the core holds only npn13G2 and rppd), LVS of ``signoff/wisref_core.toml``.
+   * - 20
+     - A return from a hold mode to chopping in the middle of a divider count gives one short chop phase, whose
+       offset is then not cancelled over that period.
+     - low
+     - The divider is cleared in both hold modes, so chopping resumes with a full phase 1.
+     - ``logic_bench`` (mode changes in both directions and mid-period, every output on every cycle).
+   * - 21
+     - ``ready`` is said to rise exactly 64 chop periods after reset release, which has no clean meaning when
+       ``reset_n`` is released asynchronously to ``clk``.
+     - low
+     - ``reset_n`` asserts asynchronously and must be released synchronously to ``clk`` by the host's own
+       reset synchroniser, as the datasheet states. The flow constrains it as a synchronous input.
+     - ``flow_setup_slack`` and ``flow_hold_slack`` at the slow and fast corners, ``logic_bench``.
