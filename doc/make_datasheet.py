@@ -14,6 +14,10 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
 TYPICAL = "tt"
 CHOP_PERIOD = 5e-6
 PNG_LIMIT = 60_000             # bytes
@@ -103,15 +107,9 @@ def read_wrdata(path, count):
     if not path.is_file():
         raise MissingInput(f"no data file {path}")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise DatasheetError(f"{path} does not parse: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * count:
-        raise DatasheetError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, "
-                             f"not {2 * count} columns in two or more rows")
-    if not np.all(np.isfinite(table)):
-        raise DatasheetError(f"{path} holds a value that is not finite")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+        return measure.read_columns(path, count)
+    except measure.MeasureError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_csv_table(path, header):

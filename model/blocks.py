@@ -3,11 +3,15 @@
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
 UNIT = (1e-6, 14e-6)            # w, l of the core's resistor unit
 TRIM = (1e-6, 0.52e-6)          # w, l of a tap segment
 SIMULATION_LIMIT_S = 3600       # only a hung ngspice reaches this
@@ -170,18 +174,10 @@ def printed(log, name):
 
 def read_table(path, columns):
     """The x column and `columns` y columns of an ngspice wrdata file."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"no data file {path}")
     try:
-        table = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise BlockError(f"{path} does not parse: {error}") from None
-    if table.shape[0] < 2 or table.shape[1] != 2 * columns:
-        raise BlockError(f"{path} holds {table.shape[1]} columns in {table.shape[0]} rows, not {2 * columns} columns")
-    if not np.all(np.isfinite(table)):
-        raise BlockError(f"{path} holds a value that is not finite")
-    return table[:, 0], [table[:, 2 * index + 1] for index in range(columns)]
+        return measure.read_columns(path, columns)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 def joined_sweep(folder, up, down, columns):
