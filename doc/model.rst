@@ -96,7 +96,8 @@ corners.
      - 19 uV
 
 At tt the model stays within 0.07 mV of the transistors below 90 C and rises to 0.23 mV above them at 125 C. The
-transistor sweep itself steps by about 0.05 mV between 85 and 90 C in every run, which the model does not follow.
+transistor sweep itself steps by about 0.05 mV between 85 and 95 C in each of the three runs, which the model does
+not follow.
 The mismatch split measured with the kit's own draws (doc/mismatch_split.rst) is 1.13 mV for the resistors and
 3.01 mV for the bipolars at tt, against 1.04 and 3.17 mV here. The amplifier's gain differs from the ``stb`` figure
 (82.6 dB at tt) because the model's run loads the output with the core's current and small-signal resistance
