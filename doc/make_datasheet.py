@@ -66,6 +66,9 @@ LABELS = {
     "start_leak_vbg": "Current between the start-up circuit and VBG",
     "amp_gain_1": "Amplifier DC gain, phase 1",
     "amp_gain_2": "Amplifier DC gain, phase 2",
+    "logic_chop_vref": "Mean VREF, chopped by the control logic RTL from reset",
+    "logic_chop_ready": "ready over VDD at the end of that run",
+    "model_every_corner": "Model against transistors at every corner",
     "core_tempco": "Temperature coefficient of the core alone",
     "lu_b_margin": "LU.b margin, N+ area to substrate tie",
     "wide_space_margin": "Space margin beside wide metal",
@@ -443,6 +446,12 @@ def png_bytes(figure, footer):
     buffer = io.BytesIO()
     figure.savefig(buffer, format="png", dpi=100, metadata={"Software": None})
     pyplot.close(figure)
+
+    # A 64-colour palette keeps each committed plot small
+    from PIL import Image
+    image = Image.open(io.BytesIO(buffer.getvalue())).convert("RGB").quantize(colors=64)
+    buffer = io.BytesIO()
+    image.save(buffer, format="PNG", optimize=True)
     data = buffer.getvalue()
     if len(data) > PNG_LIMIT:
         raise DatasheetError(f"a plot takes {len(data)} bytes, over {PNG_LIMIT}")

@@ -6,7 +6,9 @@ WISREF is a chopper-stabilized bandgap voltage reference, built as hard IP on IH
 does not reach the untrimmed output, and an RC filter removes the chop ripple before VREF. Every block is hand-written
 SPICE on the kit's sg13_hv MOS, npn13G2, rppd and cap_cmim devices, sized by the Python scripts in `sizing/`. The core,
 which holds only the bipolar array and the resistor network, is drawn by a KLayout script, and every bench simulates
-its extraction.
+its extraction. A numpy and scipy model in `model/` predicts the errors and noise from block runs at each corner, and
+the control logic `rtl/wisref_ctrl.sv` that makes the chop clock goes through the kit's stock OpenROAD flow. The
+datasheet is `doc/datasheet.md`.
 
 ```
             VDD ──────────┬──────────────┬───────────────┬──────────────┐
@@ -36,20 +38,22 @@ its extraction.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit b70ffa6 beside a copy of the shared
-folder, with an empty HOME (fixed seeds, 2026-12-25, 1558 s of wall time on 8 cores shared with other
-simulations). The later commits change documents and the wording of `signoff/pending`, and add the tests of
-`layout/extraction.py`; no circuit, bench or configuration. In `signoff/wisref.toml` the core is simulated from
-its extracted layout and the other blocks from their schematics, so "extracted core" below means exactly that. No
-figure comes from a model yet. The worst value over the corners tt, slow_cold and fast_hot is given, with the corner
+All figures below come from one run of `.ci/run` on a clean clone of commit f5bfc11 beside a copy of the shared
+folder, with an empty HOME (fixed seeds, 2026-12-25, exit 0). `signoff run signoff/wisref.toml` ended SIGNOFF OPEN
+(every failing item is on the pending list) and `signoff run signoff/wisref_core.toml` SIGNOFF PASS. The run took
+2110 s of wall time on 8 cores, which two simulations outside CI shared, over the 30 minutes that CI aims at,
+because the chopped run of the control logic (664 s) started after every other bench. Its rows now come first among
+the own rows of `signoff/wisref.toml`, the only change to a configuration since that run. In `signoff/wisref.toml`
+the core is simulated from its extracted layout and the other blocks from their schematics, so "extracted core"
+below means exactly that. The worst value over the corners tt, slow_cold and fast_hot is given, with the corner
 where it occurs; the mismatch rows use 20 fixed seeds.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
 | VOUT, frozen phases averaged | 1.14 to 1.26 V | 1.2073 to 1.2180 V (1.2138 at tt) | fast_hot, slow_cold | extracted core |
-| box temperature coefficient, -40 to 125 C | at most 60 ppm/C | 20.47 ppm/C (7.65 at tt, 15.70 at fast_hot) | slow_cold | extracted core |
+| box temperature coefficient, -40 to 125 C | at most 60 ppm/C | 20.47 ppm/C (7.65 at tt) | slow_cold | extracted core |
 | sigma of VOUT, 20 mismatch samples at 27 C | at most 5 mV | 3.54 mV | tt | extracted core |
-| line regulation, 2.7 to 3.6 V | at most 3 mV/V | 0.215 mV/V | fast_hot | extracted core |
+| line regulation, 2.7 to 3.6 V | at most 3 mV/V | 0.2155 mV/V | fast_hot | extracted core |
 | chop ripple at VREF | at most 3 mV | 0.231 mV | slow_cold | extracted core |
 | chop ripple, 20 mismatch samples | at most 3 mV | 0.835 mV | tt, sample 15 | extracted core |
 | start-up to 1% after a 10 us ramp, chopping | at most 300 us | 111.8 us | slow_cold | extracted core |
@@ -58,10 +62,14 @@ where it occurs; the mismatch rows use 20 fixed seeds.
 | chopped mean VREF at tt | 1.14 to 1.26 V | 1.2136 V | tt | extracted core |
 | chopped mean VREF at every corner | 1.14 to 1.26 V | 1.2072 to 1.2177 V | fast_hot, slow_cold | extracted core |
 | chopped mean against the DC average | at most 2 mV | 0.326 mV | slow_cold | extracted core |
+| model against transistors, -40 to 125 C | at most 1.5 mV | 0.226 mV | tt | model against extracted core |
+| control logic testbench | 0 failures | 0 | RTL | Icarus |
+| control logic reset test | 0 unknown outputs | 0 | RTL | Icarus |
+| control logic setup slack, 5% derate | at least 0 ns | 88.48 ns | slow and fast Liberty | routed layout (stock flow) |
+| control logic hold slack, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed layout (stock flow) |
+| control logic routing DRC and antenna violations | 0 | 0 | | routed layout (stock flow) |
 | temperature coefficient at tt (stretch) | at most 30 ppm/C | 7.65 ppm/C | tt | extracted core |
 | output noise at 1 kHz, thermal floor (estimate, stretch) | at most 400 nV/rtHz | 386.7 nV/rtHz (332.2 at tt) | fast_hot | extracted core |
-| model against transistors | at most 1.5 mV | not built | | |
-| control logic bench, reset test and flow | 0 failures, 0 unknowns, no negative slack | not built | | |
 
 The specification sets `vout_sigma` on the schematic; its samples ran on the same netlists as the other rows, and the
 extracted core differs from its schematic by capacitance only, which no DC point sees. The supply current follows the
@@ -86,6 +94,9 @@ The project's own rows, from the design reviews:
 | start-up circuit current after release | at most 1 uA | 0.734 uA | fast_hot | extracted core |
 | current between the start-up circuit and VBG | at most 10 nA | 5.6e-8 nA | slow_cold | extracted core |
 | amplifier DC gain, each phase | at least 80 dB | 77.1 dB (82.6 at tt, 83.0 at slow_cold), open | fast_hot | extracted core |
+| the control logic RTL chopping the reference in d_cosim, mean VREF | 1.14 to 1.26 V | 1.2135 V | tt | extracted core and RTL |
+| the same run, ready over VDD at its end (320 us after reset) | at least 0.9 | 1.0 | tt | extracted core and RTL |
+| model against transistors at every corner (stretch) | at most 1.5 mV | 0.287 mV (0.196 at slow_cold) | fast_hot | model against extracted core |
 
 The amplifier's gain rows stay open after three recorded attempts (see `doc/design_failures.rst`). The crossings that
 the corners leave out are recorded in `doc/crossings.rst`, and the mismatch spread split by device group in
@@ -112,31 +123,71 @@ Figures of `signoff run signoff/wisref_core.toml` in the same run, SIGNOFF PASS:
 | space beside wide metal, least margin over M1 to M5 and TopMetal2 | 0.055 um (M1.e; M2.e 0.36 um, M3.e 2.26 um; no wide line on M4, M5 or TopMetal2) | layout, `layout/rule_margins.py` |
 | wiring capacitance kept in the simulated extraction | 1148 fF of Magic's 1433 fF | extracted core |
 
-Two planted faults are caught in that run: `tests/faults/zero_resistor_to_ground.patch` (the zero resistor's far end
-on VSS) fails `phase_margin_1`, and `tests/faults/q1_unit_drawn_into_q2.patch` (one Q1 unit drawn into Q2) fails LVS.
+## Model
+
+`model/` fits one npn13G2 unit at the current densities of Q1 and Q2, the rppd unit and tap segment, the amplifier
+in each frozen phase, the core alone and the filter at the corner given, and solves the core's equations over
+-40 to 125 C (see `doc/model.rst`). The bench `model` compares it with a sweep of the whole reference at the same
+corner: 0.226 mV at tt, 0.196 mV at slow_cold and 0.287 mV at fast_hot in the run above. It also prints the
+mismatch spread (3.33 mV at tt, 1.04 mV of it from the resistors), the ripple and duty-cycle residual of one sigma
+of amplifier offset (0.31 mV and 49 uV per percent at tt) and the noise (411 nV/rtHz at 1 kHz against 421 from
+.noise). `make model-records` renews the records in `model/records/` (VOUT at every trim code and temperature,
+ripple over duty cycle and clock frequency, yield against sigma), which name their run.
+
+## Control logic
+
+`rtl/wisref_ctrl.sv` divides the host's 6.4 MHz clock by 32 to the chop clock and raises `ready` 2048 clocks
+(64 chop periods) after reset is released.
+
+| port | direction | function |
+|---|---|---|
+| clk | input | 6.4 MHz system clock |
+| reset_n | input | host power-on reset, asserted until VDD is above 2.7 V, released synchronously to clk |
+| mode[1:0] | input | 00 chopping, 01 and 11 chop clock held low (phase 1), 10 held high (phase 2) |
+| chop_clk | output | 200 kHz, 50 % duty cycle, registered; the divider restarts with a full phase 1 after a hold |
+| ready | output | high 2048 clocks after reset release |
+
+`benches/logic/run.py` runs the self-checking testbench and the reset test in Icarus, and `flow/run.py` runs the
+stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast and a 5 % derate (18 flops, about 45 s on 2 cores).
+`benches/logic_chop.sp` runs the compiled RTL in ngspice's d_cosim, dividing a 6.4 MHz bench clock and chopping the
+whole reference from reset until after `ready`.
+
+## Planted faults
+
+All four are caught in the run above.
+
+| patch | slip | caught by |
+|---|---|---|
+| `tests/faults/zero_resistor_to_ground.patch` | the zero resistor's far end on VSS | `phase_margin_1` |
+| `tests/faults/trim_taps_reversed.patch` | the trim tree's taps listed from tap15 down, so code 1000 picks tap 7 | `model` (the model still reads tap 8) |
+| `tests/faults/q1_unit_drawn_into_q2.patch` | one Q1 unit drawn into Q2 | LVS of `signoff/wisref_core.toml` |
+| `tests/faults/ctrl_short_settle_timer.patch` | the settling timer one bit short, so ready rises after 1024 clocks | `logic_bench` |
 
 ## Bench CPU time
 
 Each ngspice run is one thread. The CPU time of every run in that CI run was read from /proc every 2 s while it ran
-and summed over the corners and samples (runs shorter than 2 s can be missed, so the counts of the short benches may
-be lower than the runs made). In all, 8597 s of CPU time.
+and summed over the corners and samples (runs shorter than 2 s can be missed). For the command benches it is the
+CPU time of their simulations; the flow's own tools and the Icarus runs were not sampled. In all, 10119 s.
 
 | bench | runs seen | CPU seconds | longest run |
 |---|---|---|---|
-| startup_hold | 23 | 3094 | 155 s (slow_cold, sample 15) |
-| chop | 23 | 2885 | 150 s (slow_cold) |
-| startup | 3 | 1376 | 479 s (slow_cold) |
-| supply_step | 3 | 863 | 294 s (slow_cold) |
-| stb, planted fault | 3 | 75 | 50 s |
-| line | 3 | 74 | 41 s |
-| stb | 3 | 53 | 27 s |
-| tempco | 3 | 39 | 13 s |
-| vout | 19 of 23 | 38 | 11 s |
-| core (drawn core's configuration) | 3 | 26 | 9 s |
-| core_tc | 3 | 25 | 9 s |
-| op_zero | 3 | 20 | 8 s |
-| start_off | 3 | 17 | 9 s |
-| noise | 3 | 11 | 6 s |
+| startup_hold | 23 | 3293 | 161 s (slow_cold, sample 5) |
+| chop | 23 | 3170 | 174 s (slow_cold) |
+| startup | 3 | 1508 | 520 s (slow_cold) |
+| supply_step | 3 | 906 | 312 s (slow_cold) |
+| logic_chop | 1 | 664 | 664 s (tt) |
+| model | 3 | 119 | 26 s (slow_cold) |
+| line | 3 | 94 | 53 s (slow_cold) |
+| stb, planted fault | 3 | 79 | 51 s (fast_hot) |
+| stb | 3 | 53 | 27 s (slow_cold) |
+| vout | 23 | 51 | 15 s (fast_hot) |
+| tempco | 3 | 42 | 15 s (tt) |
+| model, planted fault | 1 | 37 | 20 s (tt) |
+| core_tc | 3 | 28 | 11 s (fast_hot) |
+| core (drawn core's configuration) | 3 | 26 | 9 s (slow_cold) |
+| op_zero | 3 | 21 | 9 s (fast_hot) |
+| start_off | 3 | 19 | 10 s (slow_cold) |
+| noise | 3 | 11 | 6 s (fast_hot) |
 
 ## Commands
 
@@ -149,13 +200,17 @@ The tests, which build the gm/ID tables first, are run with:
     make test
 
 `make layout` draws the core (build/gds, never committed) and makes the extraction that the benches simulate;
-`make picture` also renews `doc/wisref_core_layout.png`. The sign-off of every row over the corners and the mismatch
-samples is `make signoff`, and `.ci/run` runs the tests and `signoff run` on both configurations, `signoff/wisref.toml`
-(kind models, every locked row) and `signoff/wisref_core.toml` (kind analog, the drawn core's DRC, LVS and own
-rows), from a clean clone. `make crossings` and `make mismatch-split` are longer runs outside CI whose results are
-recorded in `doc/`. CI installs numpy, pytest and klayout from PyPI for the tests. The project needs the `signoff` command of this machine, which judges the benches against the
-locked limits. Only its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failing item is on the
-pending list in `signoff/pending`.
+`make picture` also renews `doc/wisref_core_layout.png`, and `make logic` compiles the RTL for d_cosim. The sign-off
+of every row over the corners and the mismatch samples is `make signoff`, and `.ci/run` runs the tests and
+`signoff run` on both configurations, `signoff/wisref.toml` (kind models, every locked row) and
+`signoff/wisref_core.toml` (kind analog, the drawn core's DRC, LVS and own rows), from a clean clone.
+`make datasheet RUN=<commit>` writes `doc/datasheet.md` and its plots from the last sign-off runs in build/signoff.
+`make crossings`, `make mismatch-split` and `make model-records` are longer runs outside CI whose results are
+recorded in `doc/` and `model/records/`. CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
+
+The project needs the `signoff` command of this machine, which judges the benches against the locked limits. Only
+its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failing item is on the pending list in
+`signoff/pending`.
 
 ## Layout of the repository
 
@@ -163,9 +218,11 @@ pending list in `signoff/pending`.
 |---|---|
 | `circuits/` | one subcircuit a block, the body `wisref_body.sp` with every instance, and the top level `wisref.sp` |
 | `sizing/` | gm/ID tables, amplifier and core sizing; `core.py` also types out `wisref_core.sp` and `wisref_trim.sp` |
+| `model/` | the error and noise model, its bench and its records |
+| `rtl/`, `flow/` | the control logic and its stock OpenROAD flow script |
 | `layout/` | the KLayout script of the drawn core, its extraction as simulated, and the rule-margin script |
 | `crossings/` | the configuration of the crossings that `make crossings` runs outside CI |
-| `benches/` | ngspice decks, one a figure group, and `measure.py`, which turns their data into figures |
+| `benches/` | ngspice decks, one a figure group, `measure.py`, which turns their data into figures, and the logic's testbenches in `benches/logic/` |
 | `signoff/` | the two configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | pytest checks of the measurement, sizing and layout scripts; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
-| `doc/` | the design review tables, the notes on design failures, the crossings, the mismatch split and the layout picture |
+| `doc/` | the datasheet and its generator, the design review tables, the notes on design failures, the model, the crossings, the mismatch split and the layout picture |
