@@ -38,15 +38,16 @@ datasheet is `doc/datasheet.md`.
 
 ## Results
 
-All figures below come from one run of `.ci/run` on a clean clone of commit f5bfc11 beside a copy of the shared
-folder, with an empty HOME (fixed seeds, 2026-12-25, exit 0). `signoff run signoff/wisref.toml` ended SIGNOFF OPEN
-(every failing item is on the pending list) and `signoff run signoff/wisref_core.toml` SIGNOFF PASS. The run took
-2110 s of wall time on 8 cores, which two simulations outside CI shared, over the 30 minutes that CI aims at,
-because the chopped run of the control logic (664 s) started after every other bench. Its rows now come first among
-the own rows of `signoff/wisref.toml`, the only change to a configuration since that run. In `signoff/wisref.toml`
-the core is simulated from its extracted layout and the other blocks from their schematics, so "extracted core"
-below means exactly that. The worst value over the corners tt, slow_cold and fast_hot is given, with the corner
-where it occurs; the mismatch rows use 20 fixed seeds.
+All figures below come from `.ci/run` on clean clones beside a copy of the shared folder, with an empty HOME
+(fixed seeds, 2026-12-25, exit 0 both times): first at commit f5bfc11, which made the datasheet, and then at commit
+93473cf, which moved the control logic's chopped run (664 to 708 s) to the front of the own rows so that it overlaps
+the other benches. Every figure and plot of the second run equals the first (the datasheet generated from it is the
+same). The second run took 1724 s of wall time on 8 cores, which one or two simulations outside CI shared (the first,
+with that run last, 2110 s). `signoff run signoff/wisref.toml` ended SIGNOFF OPEN (every failing item is on the
+pending list) and `signoff run signoff/wisref_core.toml` SIGNOFF PASS. In `signoff/wisref.toml` the core is
+simulated from its extracted layout and the other blocks from their schematics, so "extracted core" below means
+exactly that. The worst value over the corners tt, slow_cold and fast_hot is given, with the corner where it occurs;
+the mismatch rows use 20 fixed seeds.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
@@ -128,7 +129,7 @@ Figures of `signoff run signoff/wisref_core.toml` in the same run, SIGNOFF PASS:
 `model/` fits one npn13G2 unit at the current densities of Q1 and Q2, the rppd unit and tap segment, the amplifier
 in each frozen phase, the core alone and the filter at the corner given, and solves the core's equations over
 -40 to 125 C (see `doc/model.rst`). The bench `model` compares it with a sweep of the whole reference at the same
-corner: 0.226 mV at tt, 0.196 mV at slow_cold and 0.287 mV at fast_hot in the run above. It also prints the
+corner: 0.226 mV at tt, 0.196 mV at slow_cold and 0.287 mV at fast_hot in both runs. It also prints the
 mismatch spread (3.33 mV at tt, 1.04 mV of it from the resistors), the ripple and duty-cycle residual of one sigma
 of amplifier offset (0.31 mV and 49 uV per percent at tt) and the noise (411 nV/rtHz at 1 kHz against 421 from
 .noise). `make model-records` renews the records in `model/records/` (VOUT at every trim code and temperature,
@@ -154,7 +155,7 @@ whole reference from reset until after `ready`.
 
 ## Planted faults
 
-All four are caught in the run above.
+All four are caught in both runs.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -165,29 +166,30 @@ All four are caught in the run above.
 
 ## Bench CPU time
 
-Each ngspice run is one thread. The CPU time of every run in that CI run was read from /proc every 2 s while it ran
-and summed over the corners and samples (runs shorter than 2 s can be missed). For the command benches it is the
-CPU time of their simulations; the flow's own tools and the Icarus runs were not sampled. In all, 10119 s.
+Each ngspice run is one thread. The CPU time of every run in the CI run at 93473cf was read from /proc every 2 s
+while it ran and summed over the corners and samples (runs shorter than 2 s can be missed, as one vout sample was).
+For the command benches it is the CPU time of their simulations; the flow's own tools and the Icarus runs were not
+sampled (the flow takes about 45 s on 2 cores). In all, 9836 s.
 
 | bench | runs seen | CPU seconds | longest run |
 |---|---|---|---|
-| startup_hold | 23 | 3293 | 161 s (slow_cold, sample 5) |
-| chop | 23 | 3170 | 174 s (slow_cold) |
-| startup | 3 | 1508 | 520 s (slow_cold) |
-| supply_step | 3 | 906 | 312 s (slow_cold) |
-| logic_chop | 1 | 664 | 664 s (tt) |
-| model | 3 | 119 | 26 s (slow_cold) |
-| line | 3 | 94 | 53 s (slow_cold) |
-| stb, planted fault | 3 | 79 | 51 s (fast_hot) |
-| stb | 3 | 53 | 27 s (slow_cold) |
-| vout | 23 | 51 | 15 s (fast_hot) |
-| tempco | 3 | 42 | 15 s (tt) |
-| model, planted fault | 1 | 37 | 20 s (tt) |
-| core_tc | 3 | 28 | 11 s (fast_hot) |
-| core (drawn core's configuration) | 3 | 26 | 9 s (slow_cold) |
-| op_zero | 3 | 21 | 9 s (fast_hot) |
-| start_off | 3 | 19 | 10 s (slow_cold) |
-| noise | 3 | 11 | 6 s (fast_hot) |
+| startup_hold | 23 | 3160 | 145 s (slow_cold, sample 2) |
+| chop | 23 | 3065 | 160 s (slow_cold) |
+| startup | 3 | 1461 | 495 s (slow_cold) |
+| supply_step | 3 | 887 | 302 s (slow_cold) |
+| logic_chop | 1 | 708 | 708 s (tt) |
+| model | 3 | 121 | 27 s (slow_cold) |
+| stb, planted fault | 3 | 77 | 51 s (fast_hot) |
+| line | 3 | 77 | 43 s (slow_cold) |
+| stb | 3 | 54 | 28 s (slow_cold) |
+| vout | 22 of 23 | 47 | 12 s (fast_hot) |
+| tempco | 3 | 39 | 13 s (fast_hot) |
+| model, planted fault | 1 | 37 | 19 s (tt) |
+| core (drawn core's configuration) | 3 | 28 | 9 s (tt) |
+| core_tc | 3 | 27 | 10 s (slow_cold) |
+| op_zero | 3 | 19 | 7 s (fast_hot) |
+| start_off | 3 | 18 | 9 s (slow_cold) |
+| noise | 3 | 12 | 6 s (fast_hot) |
 
 ## Commands
 
