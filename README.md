@@ -99,7 +99,9 @@ The project's own rows, from the design reviews:
 | the same run, ready over VDD at its end (320 us after reset) | at least 0.9 | 1.0 | tt | extracted core and RTL |
 | model against transistors at every corner (stretch) | at most 1.5 mV | 0.287 mV (0.196 at slow_cold) | fast_hot | model against extracted core |
 
-The amplifier's gain rows stay open after three recorded attempts (see `doc/design_failures.rst`). The crossings that
+The amplifier's gain rows stay open after three recorded attempts (see `doc/design_failures.rst`), so
+`signoff run signoff/wisref.toml --release` in the clone of 93473cf ended SIGNOFF FAIL on those two rows alone
+(39 of 41 rows met, every fault caught). The crossings that
 the corners leave out are recorded in `doc/crossings.rst`, and the mismatch spread split by device group in
 `doc/mismatch_split.rst`. Every open row and every part not built yet is listed with its reason in `signoff/pending`.
 
