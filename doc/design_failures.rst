@@ -93,6 +93,12 @@ Amplifier gain at fast_hot
   the same fallback. The first cut's operating points converge in every bench at the sign-off corners. The rows stay open
   at the first cut's 77.1 dB at fast_hot after three recorded attempts. A fourth attempt would start from attempt 3
   and give its cascode node operating-point guesses that hold at every supply.
+- Attempt 4, once every other part of the specification was built: attempt 3's amplifier with guesses for its
+  cascode node in ``benches/nodeset.sp`` (CASC 0.87 V, OUT1 and NG 0.63 V), in a separate checkout, screened bench
+  by bench with ``signoff sim`` at the three corners and the stb crossings. The gain held, but in the screens of
+  this attempt and its variants some operating points still fell back on ngspice's transient solution (tempco at
+  tt and slow_cold and supply_step at slow_cold in one screen, line at slow_cold in another), and at fast_hot one
+  frozen phase settled with RUN at 1.1 V. It was not taken, and the rows stay open at 77.1 dB.
 
 Solver stops in mismatch samples
 --------------------------------
