@@ -95,7 +95,9 @@ Amplifier gain at fast_hot
   and give its cascode node operating-point guesses that hold at every supply.
 - Attempt 4, once every other part of the specification was built: attempt 3's amplifier with guesses for its
   cascode node in ``benches/nodeset.sp`` (CASC 0.87 V, OUT1 and NG 0.63 V), in a separate checkout, screened bench
-  by bench with ``signoff sim`` at the three corners and the stb crossings. The gain held, but in the screens of
+  by bench with ``signoff sim`` at the three corners and the stb crossings. The gain held (``stb`` read with
+  ``benches/measure.py``: 94.5, 96.1 and 87.5 dB at tt, slow_cold and fast_hot, 83.2 and 96.3 dB at ss_hot and
+  ff_cold, 68 to 78 degrees of margin), but in the screens of
   this attempt and its variants some operating points still fell back on ngspice's transient solution (tempco at
   tt and slow_cold and supply_step at slow_cold in one screen, line at slow_cold in another), and at fast_hot one
   frozen phase settled with RUN at 1.1 V. It was not taken, and the rows stay open at 77.1 dB.
