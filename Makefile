@@ -5,9 +5,13 @@ CONFIG := signoff/wisref.toml
 CORNER ?= tt
 BENCH ?= chop
 
-.PHONY: all tables core layout picture test signoff sim mismatch-split crossings model-records datasheet logic flow clean
+.PHONY: all main tables core layout picture test signoff sim mismatch-split crossings solver-check model-records datasheet logic flow clean
 
 all: tables layout
+
+# The main job on a fresh clone: tables, the drawn core and its extraction, then the chopped run at tt
+main: tables layout
+	signoff sim $(CONFIG) chop --corner tt --samples 0
 
 tables: build/gmid/nmos_l1.00.csv
 
@@ -63,6 +67,10 @@ crossings: tables layout
 	  signoff sim crossings/wisref.toml $$bench --corner $(CROSSINGS) --samples 0 --out build/crossings/$$bench \
 	    | tee build/crossings/$$bench.txt; \
 	done
+
+# Outside CI: the DC benches again with a second set of solver settings, recorded in doc/solver_check.rst
+solver-check: tables layout
+	$(PYTHON) benches/solver_check.py --run "$$(git rev-parse --short HEAD) on $$(date +%F)"
 
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)

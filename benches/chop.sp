@@ -12,7 +12,9 @@ VHOLD ckhold 0 {vdd * (1 - chopphase) * (1 - chopping)}
 
 .param vbgguess=1.2
 .include nodeset.sp
-.ic v(vref)={vref0}
+* VBG is started with VREF, since the filter carries no DC current. With VREF alone held at the average, the
+* transient's operating point turned singular and fell back at ff, 2.7 V, -40 C.
+.ic v(vref)={vref0} v(vbg)={vref0}
 
 .control
 save v(vref) vidd#branch

@@ -3,6 +3,7 @@
 
 import argparse
 import math
+import os
 import re
 import sys
 from pathlib import Path
@@ -36,6 +37,24 @@ def read_columns(path, count):
     if not np.all(np.isfinite(table)):
         raise MeasureError(f"{path} holds a value that is not finite")
     return table[:, 0], [table[:, 2 * index + 1] for index in range(count)]
+
+
+# ngspice's last resort when gmin and source stepping fail: a transient from zero whose end it takes as the
+# operating point, with latches and slow nodes wherever they happened to stop
+FALLBACK = "Transient op started"
+
+
+def solved(log, where="the run"):
+    """Refuse a log in which an operating point came from ngspice's transient fallback."""
+    if FALLBACK.lower() in log.lower():
+        raise MeasureError(f"{where} reached an operating point only through ngspice's transient fallback")
+
+
+def solved_log(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no log {path}")
+    solved(path.read_text(errors="replace"), str(path))
 
 
 def logged_value(path, name):
@@ -272,7 +291,11 @@ def post_stb(folder):
         margin, crossing = phase_margin(frequencies, gain)
         figures[f"pm{phase}_deg"] = margin
         figures[f"fc{phase}_khz"] = crossing / 1e3
-        figures[f"gain{phase}_db"] = 20 * math.log10(abs(gain[0]) / abs(beta_re[0] + 1j * beta_im[0]))
+        beta = abs(beta_re[0] + 1j * beta_im[0])
+        figures[f"gain{phase}_db"] = 20 * math.log10(abs(gain[0]) / beta)
+        figures[f"beta{phase}"] = beta
+        # the finite-gain error at VOUT, 1.2 V/(A beta), which chopping does not remove
+        figures[f"gain_error{phase}_mv"] = 1.2 / abs(gain[0]) * 1e3
     return figures
 
 
@@ -297,6 +320,28 @@ def post_tempco(folder):
     return {"tc_ppm": box_ppm(temperatures, average), "vout_min_v": average.min(), "vout_max_v": average.max()}
 
 
+def corner_temperature():
+    text = os.environ.get("SIGNOFF_TEMP")
+    if text is None:
+        raise MeasureError("SIGNOFF_TEMP is not set, so the corner's temperature is unknown")
+    try:
+        return float(text)
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_TEMP is '{text}', not a number") from None
+
+
+def post_op_zero(folder, temperature=None):
+    """VREF of the operating point solved from zero and followed over temperature, at the corner's temperature,
+    and its extremes over the sweep."""
+    temperature = corner_temperature() if temperature is None else temperature
+    temperatures, (vref,) = joined_sweeps(read_columns(folder / "op_zero_up.dat", 1),
+                                          read_columns(folder / "op_zero_down.dat", 1))
+    if not temperatures[0] <= temperature <= temperatures[-1]:
+        raise MeasureError(f"the sweep from {temperatures[0]:g} to {temperatures[-1]:g} C misses {temperature:g} C")
+    return {"vout_zero_v": float(np.interp(temperature, temperatures, vref)),
+            "vout_zero_min_v": vref.min(), "vout_zero_max_v": vref.max()}
+
+
 def post_line(folder):
     supplies, (phase1, phase2) = read_columns(folder / "line.dat", 2)
     return {"line_mv_per_v": line_mv_per_v(supplies, (phase1 + phase2) / 2)}
@@ -309,9 +354,14 @@ def post_core(folder):
             "vcore_flat_v": float(np.interp(flat, temperatures, vcore)), "tc_ppm": box_ppm(temperatures, vbg)}
 
 
-POSTS = {"chop": post_chop, "startup": post_startup, "hold": post_hold, "supply_step": post_supply_step, "stb": post_stb,
+def post_solved(folder):
+    """Nothing to measure beyond the deck's own prints; the log check in main is the whole post."""
+    return {}
+
+
+POSTS = {"solved": post_solved, "chop": post_chop, "startup": post_startup, "hold": post_hold, "supply_step": post_supply_step, "stb": post_stb,
          "noise": post_noise,
-         "tempco": post_tempco, "line": post_line, "core": post_core}
+         "op_zero": post_op_zero, "tempco": post_tempco, "line": post_line, "core": post_core}
 
 
 def main(argv=None):
@@ -320,6 +370,7 @@ def main(argv=None):
     parser.add_argument("folder", type=Path)
     args = parser.parse_args(argv)
     try:
+        solved_log(args.folder / "run.log")
         figures = POSTS[args.bench](args.folder)
     except MeasureError as error:
         print(f"measure {args.bench}: {error}", file=sys.stderr)

@@ -1,4 +1,4 @@
-WISREF operating point solved from VBG = 0 with the clock held high
+WISREF operating point solved from VBG = 0 with the clock held high, continued over temperature
 .param vdd=3.3
 .include ../circuits/wisref.sp
 .include fixture.sp
@@ -8,14 +8,20 @@ VDD vdd 0 {vdd}
 .param chopphase=1
 VCK ckdrive 0 0
 
-* Guesses at zero, so the operating point must find its own way to the working point
-.param vbgguess=0
+* The loop starts at zero: VBG and VREF are guessed at 0 V and the core's nodes start there too, while the
+* latches and bias cells are guessed in their working states. Guessed in their zero state as well (RUN low,
+* latches held), they sent Newton off course at ff, 2.7 V, -40 C, and with no guesses at all at tt.
+.param vbgguess=1.2
 .include nodeset.sp
+.nodeset v(vbg)=0 v(vref)=0
 
 .control
-save v(vref) v(vbg)
-op
-let vout_zero_v = v(vref)
-print vout_zero_v
+* Each sweep starts from zero at 25 C and follows the solution to the ends of the range. Solved from zero at
+* -40 C directly, the extracted core's matrix turned singular at ff, 2.7 V.
+save v(vref)
+dc temp 25 125 5
+wrdata op_zero_up.dat v(vref)
+dc temp 25 -40 -5
+wrdata op_zero_down.dat v(vref)
 .endc
 .end

@@ -22,6 +22,7 @@ op
 let start_ua = abs(i(vstart)) * 1e6
 let vbg_leak_na = abs(i(vsense)) * 1e9
 let run_v = v(xdut.xbody.run)
-print start_ua vbg_leak_na run_v
+let run_share = run_v / v(vdd)
+print start_ua vbg_leak_na run_v run_share
 .endc
 .end

@@ -91,13 +91,14 @@ def amplifier_errors(folder, header, netlist, vdd, core, devices, temperatures, 
 def noise_terms(folder, header, netlist, vdd, celsius, va, error, load):
     log = blocks.run_deck(folder, "amplifier_noise", blocks.amplifier_noise_deck(header, netlist, vdd, va, error, load, celsius))
     blocks.run_deck(folder, "core_noise", blocks.core_noise_deck(header, netlist, vdd, celsius))
-    blocks.run_deck(folder, "filter", blocks.filter_deck(header, netlist, celsius))
+    filtered = blocks.run_deck(folder, "filter", blocks.filter_deck(header, netlist, celsius))
     terms = {}
     for name, file in (("amplifier", "amp_noise.dat"), ("core", "core_noise.dat"), ("filter", "filter_noise.dat")):
         frequencies, (density,) = blocks.read_table(Path(folder, file), 1)
         terms[name] = (frequencies, density)
     frequencies, (magnitude,) = blocks.read_table(Path(folder, "filter_ac.dat"), 1)
     terms["filter_corner_hz"] = fitting.corner_frequency(frequencies, magnitude)
+    terms["output_kohm"] = blocks.printed(filtered, "output_kohm")
     terms["gm_pair"] = blocks.printed(log, "@n.xamp.xm1.nsg13_hv_pmos[gm]")
     terms["gm_mirror"] = blocks.printed(log, "@n.xamp.xm3.nsg13_hv_nmos[gm]")
     return terms
@@ -174,6 +175,8 @@ def evaluate(folder, header, netlist, vdd, celsius):
         "amp_gain_p2_db": float(20 * np.log10(amplifier["p2"]["gain"])),
         "leak_q2_125c_na": devices["leak2_hot_a"] * core["Q2"] * 1e9,
         "filter_tau_us": tau * 1e6,
+        "vref_output_kohm": noise["output_kohm"],
+        "vref_error_mv_per_na": noise["output_kohm"] * 1e3 * 1e-9 * 1e3,
         "ripple_mv": equations.ripple_pp(offset, CHOP_PERIOD, tau) * 1e3,
         "duty_residual_uv_per_pct": abs(equations.duty_residual(offset, 0.51)) * 1e6,
         "offset_sigma_uv": offset_sigma * 1e6,

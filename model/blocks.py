@@ -154,11 +154,20 @@ def run_deck(folder, name, text):
         raise BlockError(f"{name} did not finish") from None
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
+    check_log(log, name, done.returncode)
+    return log
+
+
+def check_log(log, name, returncode=0):
+    """A run must end cleanly, print no error, and solve every operating point without the transient fallback."""
     errors = [line for line in log.splitlines() if re.search(r"\berror\b|singular|timestep too small|aborted", line, re.I)
               and "simulation executed" not in line.lower()]
-    if done.returncode or errors:
+    if returncode or errors:
         raise BlockError(f"{name} failed in ngspice: {(errors or log.splitlines()[-3:])[:3]}")
-    return log
+    try:
+        measure.solved(log, name)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from None
 
 
 def printed(log, name):
@@ -203,6 +212,28 @@ def header(header_path, netlist_path, title):
     return f"{title}\n.include {header_path}\n.include {netlist_path}\n"
 
 
+def clock_lines(held):
+    """The benches' own clock driver, an inverter, held with CLK low (phase 1) or high (phase 2) by `held`."""
+    return f"VCK ckdrive 0 {{vdd * (1 - ({held}))}}\n.include {ROOT}/benches/clock.sp\n"
+
+
+def block_guesses(blocks=("xamp", "xphase"), nets=("p1", "p1b", "p2", "p2b")):
+    """The benches' working-point guesses (benches/nodeset.sp) for the amplifier and phase generator, with
+    their paths in a deck that instantiates Xamp and Xphase at the top. They follow chopphase as the benches'
+    own do."""
+    text = (ROOT / "benches" / "nodeset.sp").read_text()
+    levels = re.search(r"^\.param p1level=.*$", text, re.M)
+    if not levels:
+        raise BlockError("benches/nodeset.sp sets no phase levels")
+    kept = []
+    for path, value in re.findall(r"v\(xdut\.xbody\.([\w.]+)\)=(\{[^}]*\}|\S+)", text):
+        if path.split(".")[0] in blocks or path in nets:
+            kept.append(f"v({path})={value}")
+    if not any(item.startswith("v(xamp.") for item in kept) or not any(item.startswith("v(p1)") for item in kept):
+        raise BlockError("benches/nodeset.sp holds no guesses for the amplifier or the phases")
+    return levels[0] + "\n" + "".join(f".nodeset {item}\n" for item in kept)
+
+
 def sweep_lines(vectors, stem):
     return (f"dc temp 25 125 5\nwrdata {stem}_up.dat {vectors}\n"
             f"dc temp 25 -40 -5\nwrdata {stem}_down.dat {vectors}\n")
@@ -241,11 +272,11 @@ def amplifier_deck(header_path, netlist_path, vdd, va_poly, vbg_poly, load_poly,
     VA follows the core's VA(T)."""
     return header(header_path, netlist_path, "model block run: amplifier in each frozen phase") + f"""
 .param vdd={vdd} chopphase=0 offset=0
-* The input error is microvolts on nodes near 0.6 V: tight tolerances resolve it.
+* The input error is microvolts. At the sign-off tolerances Newton stops with VBGA up to 40 uV from its solution
+* (a 37 uV error where 1.2 uV is right at tt), so this run solves tighter.
 .option reltol=1e-7 vntol=1e-10 abstol=1e-15
 VDD vdd 0 {{vdd}}
-VCK ck 0 {{vdd * (1 - chopphase)}}
-Xphase ck p1 p1b p2 p2b vdd 0 wisref_phase
+{clock_lines("chopphase")}Xphase clk p1 p1b p2 p2b vdd 0 wisref_phase
 Xamp va vb vbga p1 p1b p2 p2b vdd vdd 0 wisref_amp
 
 * CORE SEEN BY THE AMPLIFIER
@@ -253,9 +284,8 @@ BVA va 0 V = {va_poly}
 BLOAD vbga 0 I = {load_poly} + (v(vbga) - ({vbg_poly})) / {load_ohms:.6e}
 BSERVO vb 0 V = v(va) + v(vbga) - ({vbg_poly}) - offset
 
-.nodeset v(vbga)=1.2 v(xamp.out1)=0.77 v(xamp.ng)=0.79 v(xamp.tail)=1.26 v(xamp.pbias)={{vdd - 0.88}}
-.nodeset v(p1)={{vdd * (1 - chopphase)}} v(p2)={{vdd * chopphase}} v(p1b)={{vdd * chopphase}} v(p2b)={{vdd * (1 - chopphase)}}
-
+.nodeset v(vbga)=1.2
+{block_guesses()}
 .control
 save va vb vbga
 {sweep_lines("v(va)-v(vb) v(vbga)", "amp_p1")}{step_lines("p1", step, celsius)}alterparam chopphase=1
@@ -277,17 +307,16 @@ def step_lines(phase, step, celsius):
 def amplifier_noise_deck(header_path, netlist_path, vdd, va, error, load, celsius):
     """The amplifier open loop in phase 1 at its own balance point, for its input-referred noise."""
     return header(header_path, netlist_path, "model block run: amplifier noise, phase 1 frozen") + f"""
-.param vdd={vdd}
+.param vdd={vdd} chopphase=0
 .temp {celsius}
 VDD vdd 0 {{vdd}}
-Xphase 0 p1 p1b p2 p2b vdd 0 wisref_phase
+{clock_lines("chopphase")}Xphase clk p1 p1b p2 p2b vdd 0 wisref_phase
 Xamp va vb vbga p1 p1b p2 p2b vdd vdd 0 wisref_amp
 VA va 0 {va:.9f} AC 1
 VB vb 0 {va - error:.12f}
 ILOAD vbga 0 {load:.6e}
-.nodeset v(vbga)=1.2 v(xamp.out1)=0.77 v(xamp.ng)=0.79 v(xamp.tail)=1.26 v(xamp.pbias)={{vdd - 0.88}}
-.nodeset v(p1)={{vdd}} v(p2)=0 v(p1b)=0 v(p2b)={{vdd}}
-
+.nodeset v(vbga)=1.2
+{block_guesses()}
 .control
 op
 print v(vbga) @n.xamp.xm1.nsg13_hv_pmos[gm] @n.xamp.xm3.nsg13_hv_nmos[gm]
@@ -318,14 +347,26 @@ wrdata core_noise.dat onoise_spectrum
 """
 
 
-def filter_deck(header_path, netlist_path, celsius):
+def filter_deck(header_path, netlist_path, celsius, load=1e-9):
+    """The filter from a stiff VBG into 10 pF, and its output resistance from a DC load of `load` amps."""
     return header(header_path, netlist_path, "model block run: output filter into 10 pF") + f"""
 .temp {celsius}
+.param load=0
 VIN vbg 0 1.2 AC 1
 Xfilter vbg vref 0 wisref_filter
 CLOAD vref 0 10p
+ILOAD vref 0 {{load}}
 
 .control
+op
+let unloaded = v(vref)
+alterparam load={load:g}
+reset
+op
+let output_kohm = (op1.unloaded - v(vref)) / {load:g} / 1e3
+print output_kohm
+alterparam load=0
+reset
 ac dec 40 100 10meg
 wrdata filter_ac.dat mag(v(vref))
 noise v(vref) vin dec 10 10 1meg

@@ -2,6 +2,8 @@
 
 module wisref_ctrl (
     input  logic       clk,      // 6.4 MHz system clock
+    // ready counts clocks only, so reset_n must be asserted whenever VDD of the reference is below 2.7 V,
+    // brown-outs included; a dip of VDD without a reset leaves ready high while VREF recovers.
     input  logic       reset_n,  // host power-on reset, released synchronously to clk
     input  logic [1:0] mode,     // synchronous to clk
     output logic       chop_clk, // 200 kHz, low in phase 1

@@ -203,8 +203,39 @@ def test_post_chop_measures_the_error_against_the_dc_average(tmp_path):
 
 
 def test_main_fails_on_a_missing_file(tmp_path, capsys):
+    (tmp_path / "run.log").write_text((CASES / "solver" / "solved.log").read_text())
     assert measure.main(["chop", str(tmp_path)]) == 1
     assert "no data file" in capsys.readouterr().err
+
+
+# OPERATING POINTS THAT NGSPICE SOLVED
+def test_a_log_that_fell_back_on_the_transient_operating_point_fails(tmp_path, capsys):
+    with pytest.raises(MeasureError, match="fallback"):
+        measure.solved_log(CASES / "solver" / "fell_back.log")
+    (tmp_path / "run.log").write_text((CASES / "solver" / "fell_back.log").read_text())
+    assert measure.main(["solved", str(tmp_path)]) == 1
+    assert "fallback" in capsys.readouterr().err
+
+
+def test_a_log_solved_by_gmin_stepping_passes(tmp_path, capsys):
+    measure.solved_log(CASES / "solver" / "solved.log")
+    (tmp_path / "run.log").write_text((CASES / "solver" / "solved.log").read_text())
+    assert measure.main(["solved", str(tmp_path)]) == 0
+    assert capsys.readouterr().out == ""
+
+
+def test_a_bench_whose_log_is_missing_fails(tmp_path, capsys):
+    assert measure.main(["solved", str(tmp_path)]) == 1
+    assert "no log" in capsys.readouterr().err
+
+
+def test_a_bench_with_good_data_but_a_fallback_fails(tmp_path, capsys):
+    supplies = np.linspace(2.7, 3.6, 10)
+    np.savetxt(tmp_path / "line.dat", np.column_stack([supplies, 1.2 + 0 * supplies, supplies, 1.2 + 0 * supplies]))
+    (tmp_path / "run.log").write_text((CASES / "solver" / "solved.log").read_text())
+    assert measure.main(["line", str(tmp_path)]) == 0
+    (tmp_path / "run.log").write_text((CASES / "solver" / "fell_back.log").read_text())
+    assert measure.main(["line", str(tmp_path)]) == 1
 
 
 def test_joined_sweeps_sort_and_drop_the_shared_point():
@@ -296,3 +327,59 @@ def test_step_excursion_refuses_a_supply_without_steps_or_a_step_too_early():
         measure.step_excursions(times[times > 8e-6], supply[times > 8e-6], vref[times > 8e-6], run[times > 8e-6])
     with pytest.raises(MeasureError):
         measure.step_excursions(times[times < 20e-6], supply[times < 20e-6], vref[times < 20e-6], run[times < 20e-6])
+
+
+# LOOP GAIN AND AMPLIFIER GAIN
+def injected(loop, ratio):
+    """Voltage and current injection ratios of a loop gain `loop` at a break whose impedance ratio is `ratio`."""
+    return loop * (1 + ratio) + ratio, loop * (1 + 1 / ratio) + 1 / ratio
+
+
+def test_stb_figures_of_a_known_loop_in_each_phase(tmp_path):
+    frequencies = np.logspace(-1, 8, 181)
+    for phase, (dc_gain, beta) in ((1, (1e4, 0.1)), (2, (3e3, 0.12))):
+        loop = dc_gain / ((1 + 1j * frequencies / 10.0) * (1 + 1j * frequencies / 3e6))
+        voltage, current = injected(loop, 0.01)
+        betas = np.full_like(frequencies, beta, dtype=complex)
+        np.savetxt(tmp_path / f"stb{phase}.dat", np.column_stack(
+            [frequencies, voltage.real, frequencies, voltage.imag, frequencies, current.real, frequencies, current.imag,
+             frequencies, betas.real, frequencies, betas.imag]))
+    figures = measure.post_stb(tmp_path)
+    assert figures["gain1_db"] == pytest.approx(100.0, abs=0.01)
+    assert figures["gain2_db"] == pytest.approx(20 * math.log10(3e3 / 0.12), abs=0.01)
+    assert figures["beta1"] == pytest.approx(0.1) and figures["beta2"] == pytest.approx(0.12)
+    assert figures["gain_error1_mv"] == pytest.approx(0.12, rel=1e-3)
+    assert figures["gain_error2_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["pm1_deg"] > 60 and figures["pm2_deg"] > 60
+
+
+# OPERATING POINT FROM ZERO
+def test_op_zero_reads_the_corner_temperature_in_both_sweeps(tmp_path, monkeypatch):
+    up = np.arange(25.0, 126.0, 5.0)
+    down = np.arange(25.0, -41.0, -5.0)
+    np.savetxt(tmp_path / "op_zero_up.dat", np.column_stack([up, 1.2 + 1e-5 * up]))
+    np.savetxt(tmp_path / "op_zero_down.dat", np.column_stack([down, 1.2 + 1e-5 * down]))
+    for corner, expected in ((-40.0, 1.2 - 4e-4), (125.0, 1.2 + 1.25e-3), (27.0, 1.2 + 2.7e-4)):
+        monkeypatch.setenv("SIGNOFF_TEMP", str(corner))
+        figures = measure.post_op_zero(tmp_path)
+        assert figures["vout_zero_v"] == pytest.approx(expected, abs=1e-9)
+    assert figures["vout_zero_min_v"] == pytest.approx(1.2 - 4e-4) and figures["vout_zero_max_v"] == pytest.approx(1.2 + 1.25e-3)
+
+
+def test_op_zero_refuses_an_unknown_or_unswept_temperature(tmp_path, monkeypatch):
+    up = np.arange(25.0, 126.0, 5.0)
+    np.savetxt(tmp_path / "op_zero_up.dat", np.column_stack([up, 1.2 + 0 * up]))
+    np.savetxt(tmp_path / "op_zero_down.dat", np.column_stack([up[:3][::-1], 1.2 + 0 * up[:3]]))
+    monkeypatch.delenv("SIGNOFF_TEMP", raising=False)
+    with pytest.raises(MeasureError):
+        measure.post_op_zero(tmp_path)
+    monkeypatch.setenv("SIGNOFF_TEMP", "-40")
+    with pytest.raises(MeasureError):
+        measure.post_op_zero(tmp_path)
+    monkeypatch.setenv("SIGNOFF_TEMP", "cold")
+    with pytest.raises(MeasureError):
+        measure.post_op_zero(tmp_path)
+    (tmp_path / "op_zero_down.dat").unlink()
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    with pytest.raises(MeasureError):
+        measure.post_op_zero(tmp_path)

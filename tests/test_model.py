@@ -288,6 +288,36 @@ def test_printed_values():
         blocks.printed("v(y) = nan(ind)x\n", "v(y)")
 
 
+def test_block_runs_refuse_a_fallback_and_an_error():
+    solver = ROOT / "tests" / "cases" / "solver"
+    blocks.check_log((solver / "solved.log").read_text(), "amplifier")
+    with pytest.raises(blocks.BlockError, match="fallback"):
+        blocks.check_log((solver / "fell_back.log").read_text(), "amplifier")
+    with pytest.raises(blocks.BlockError):
+        blocks.check_log("Warning: singular matrix:  check node n.xamp.xrz.nr1#i1\n", "amplifier")
+    with pytest.raises(blocks.BlockError):
+        blocks.check_log("p1_step_error = 1e-06\n", "amplifier", returncode=1)
+
+
+def test_block_guesses_follow_the_benches_and_the_phase():
+    guesses = blocks.block_guesses()
+    assert "xdut" not in guesses
+    assert ".param p1level={vdd * (1 - chopphase)}" in guesses
+    assert ".nodeset v(p1)={p1level}" in guesses and ".nodeset v(p2)={p2level}" in guesses
+    assert ".nodeset v(xphase.latch1)={p1level}" in guesses
+    assert any(line.startswith(".nodeset v(xamp.") for line in guesses.splitlines())
+    assert "xstart" not in guesses and "v(vbg)" not in guesses
+
+
+def test_block_decks_drive_clk_through_the_benches_inverter():
+    deck = blocks.amplifier_deck("header.spice", "cells.spice", 3.3, "0.62", "1.21", "1e-5", 4.4e4, 27.0)
+    assert "VCK ckdrive 0 {vdd * (1 - (chopphase))}" in deck
+    assert f".include {ROOT}/benches/clock.sp" in deck
+    assert "Xphase clk p1 p1b p2 p2b vdd 0 wisref_phase" in deck
+    noise = blocks.amplifier_noise_deck("header.spice", "cells.spice", 3.3, 0.62, 1e-6, 1e-5, 27.0)
+    assert ".param vdd=3.3 chopphase=0" in noise and "Xphase clk p1" in noise
+
+
 def test_polynomial_expression():
     text = blocks.polynomial([2.0, 3.0])
     value = eval(text.replace("pow", "math.pow").replace("temper", "37"), {"math": math})
