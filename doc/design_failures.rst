@@ -216,3 +216,52 @@ Amplifier gain run of the model at fast_hot
   Looser tolerances did not help.
 - Fix: the gain is taken from one operating point at the corner's temperature with the step, against the
   unstepped sweep there, which is all that the model reports. fast_hot then gave 0.29 mV (commit 5140091).
+
+Amplifier block run of the model in the wrong phase
+---------------------------------------------------
+
+- Seen: ``.ci/run`` on a clean clone of b98f04c, on a machine that did not build it, stopped the bench ``model`` at
+  tt with a singular matrix in the amplifier block run, so the row ``model`` went unmeasured and the planted fault
+  ``trim_taps_reversed`` caught nothing. The same run here, at b98f04c, reached both frozen phases of that block
+  run through ngspice's transient fallback (dynamic gmin, true gmin and source stepping all failed), so its
+  figure passed by luck.
+- Cause: the block decks drove CLK of ``wisref_phase`` with vdd·(1 - chopphase) directly, without the inverting
+  clock driver of ``benches/clock.sp``. The run called phase 1 was phase 2, its guesses for the phase outputs
+  contradicted the phase generator's latches, and with reltol=1e-7 the solver's path decided. The noise run,
+  with CLK at 0 and so truly in phase 1, was biased with the other phase's error, and ``phase_offset_model_mv``
+  had the wrong sign.
+- Fix: every block deck drives CLK through ``benches/clock.sp``, and takes the guesses for the amplifier and the
+  phase generator from ``benches/nodeset.sp``, so they follow chopphase exactly as the benches' own do. Both frozen
+  phases of the amplifier run now solve without any stepping at tt, slow_cold, fast_hot, ss_hot, ff_cold and
+  tt_wcs_passives (the model bench at commit 44ab371). A run whose log shows the transient fallback now fails.
+- The amplifier run keeps reltol=1e-7, vntol=1e-10 and abstol=1e-15. At the sign-off tolerances the same deck
+  stopped with VBGA 38 uV from its solution on a 50 mV output step at tt (an input error of 37 uV where 1.2 uV
+  is right), and the 10 mV step that gives the gain moved it by 0.4 dB. The errors that this run measures are
+  microvolts.
+
+Operating point from zero at ff_cold
+------------------------------------
+
+- Seen: ``op_zero`` at the crossing ff_cold (ff, bcs, 2.7 V, -40 C) fell back on the transient operating point
+  and read VREF 0.557 V, the filter not yet charged. Solved with no guesses at all, it fell back at tt and at
+  tt_bcs_passives instead.
+- Cause: the reference has latches, a self-biased cell and the loop's own zero state, so where Newton ends from a
+  far guess depends on its path. At -40 C the extracted core started from zero turned the matrix singular in the
+  first iterations, and the guesses of a zero state (RUN low, latches held) steered gmin stepping away.
+- Fix: the loop starts at zero (VBG and VREF guessed at 0 V, the core's nodes at 0 V) while the latches and bias
+  cells are guessed in their working states. The point is solved at 25 C and followed by DC sweeps to -40 C and
+  125 C, and the figure is VREF at the corner's temperature. It solved at every corner and crossing, at the
+  working point: 1.2138, 1.2180 and 1.2073 V at tt, slow_cold and fast_hot, 1.2221, 1.2096, 1.2040 and 1.2260 V
+  at ss_hot, ff_cold, tt_wcs_passives and tt_bcs_passives.
+
+Chopped run's starting point at ff_cold
+---------------------------------------
+
+- Seen: at ff_cold the chopped transient's operating point, with VREF held at the frozen-phase average by
+  ``.ic``, turned singular and fell back on the transient solution, though both frozen-phase points before it
+  solved. The run then did not settle in 60 us.
+- Cause: with VREF held and VBG free, the filter resistor carries the phase's offset, and at -40 C Newton lost
+  its way from there. In DC the filter carries no current, so VBG and VREF are equal.
+- Fix: ``chop`` and ``supply_step`` hold both VBG and VREF at the average. ff_cold then solved and settled
+  (1.2093 V, 0.243 mV of ripple, 0.30 mV from the DC average), and tt gave the figures it gave before
+  (1.2136 V, 0.223 mV, 0.18 mV).

@@ -28,6 +28,7 @@ LABELS = {
     "vout": "Output voltage, frozen phases averaged",
     "tempco": "Temperature coefficient, box method, -40 to 125 C",
     "vout_sigma": "Spread of VOUT, one sigma, 27 C",
+    "vout_sigma_ends": "Spread of VOUT, one sigma, at the temperature ends",
     "line": "Line regulation, 2.7 to 3.6 V",
     "ripple": "Chop ripple at VREF, peak to peak",
     "ripple_mismatch": "Chop ripple at VREF, peak to peak",
@@ -64,6 +65,7 @@ LABELS = {
     "op_from_zero": "Operating point solved from VBG = 0",
     "start_current_released": "Start-up circuit current after release",
     "start_leak_vbg": "Current between the start-up circuit and VBG",
+    "start_released_run": "RUN over VDD in the start-up current bench",
     "amp_gain_1": "Amplifier DC gain, phase 1",
     "amp_gain_2": "Amplifier DC gain, phase 2",
     "logic_chop_vref": "Mean VREF, chopped by the control logic RTL from reset",
@@ -710,14 +712,115 @@ def supply_current_table(run, gaps):
     return markdown_table(["corner", "VDD (V)", "temperature (C)", "supply current (uA)", "source", "run"], rows)
 
 
+def sigma_by_temperature(run):
+    """{temperature: one sigma of VOUT} from the spread rows, each at its corner's temperature."""
+    temperatures = {corner["name"]: float(corner["temp"]) for corner in run.config["corners"]}
+    found = {}
+    for row in ("vout_sigma", "vout_sigma_ends"):
+        for where, (value, _, _) in run.values.get(row, {}).items():
+            corner = where.split(",")[0]
+            if corner not in temperatures:
+                raise DatasheetError(f"row {row} names {corner}, which is not a corner of the run")
+            found[temperatures[corner]] = (value, f"{row} at {corner}")
+    if not found:
+        raise MissingInput("no vout_sigma or vout_sigma_ends row")
+    return dict(sorted(found.items()))
+
+
+def untrimmed_accuracy(run):
+    """Largest deviation from VOUT at tt over the corners, the temperature sweep and the supply range, plus three
+    sigma of the mismatch samples at that temperature. The supply's effect is taken from each corner's line sweep
+    at the corner's temperature and added at every temperature of its sweep. Sigma is interpolated in
+    temperature between the sampled ends and held beyond them."""
+    nominal = run.values.get("vout", {}).get(TYPICAL)
+    if nominal is None:
+        raise MissingInput("no vout row at tt for the nominal VOUT")
+    nominal = nominal[0]
+    sigmas = sigma_by_temperature(run)
+    points, spreads = np.array(list(sigmas)), np.array([value for value, _ in sigmas.values()])
+    worst = None
+    for corner in run.config["corners"]:
+        name = corner["name"]
+        folder = run.bench_folder("tempco", name)
+        temperatures, vout = phase_average_sweep(read_wrdata(folder / "tempco_up.dat", 2),
+                                                 read_wrdata(folder / "tempco_down.dat", 2))
+        supplies, (first, second) = read_wrdata(run.bench_folder("line", name) / "line.dat", 2)
+        line = (first + second) / 2 - np.interp(float(corner["vdd"]), supplies, (first + second) / 2)
+        for temperature, value in zip(temperatures, vout):
+            deviations = value + line - nominal
+            index = int(np.argmax(np.abs(deviations)))
+            three_sigma = 3 * float(np.interp(temperature, points, spreads))
+            total = abs(deviations[index]) + three_sigma
+            if worst is None or total > worst["total"]:
+                worst = {"total": total, "deviation": float(deviations[index]), "three_sigma": three_sigma,
+                         "corner": name, "temperature": float(temperature), "supply": float(supplies[index])}
+    worst["nominal"] = nominal
+    worst["percent"] = worst["total"] / nominal * 100
+    nearest = min(sigmas, key=lambda temperature: abs(temperature - worst["temperature"]))
+    worst["sigma_row"] = sigmas[nearest][1]
+    return worst
+
+
+def accuracy_text(run, gaps, with_model):
+    try:
+        accuracy = untrimmed_accuracy(run)
+    except MissingInput as error:
+        gaps.append(f"untrimmed accuracy: {error}")
+        return "The untrimmed accuracy is not in this draft."
+    source = "transistors, extracted core"
+    text = (f"The untrimmed accuracy of WISREF is ±{accuracy['total'] * 1e3:.1f} mV, ±{accuracy['percent']:.2f} % of "
+            f"the nominal {accuracy['nominal']:.4f} V (tt, 27 C, 3.3 V), over the three corners, -40 to 125 C and "
+            "2.7 to 3.6 V. It is the largest deviation from the nominal plus three sigma of the mismatch samples at "
+            "that temperature. The supply's effect comes from each corner's line sweep and is added at every "
+            "temperature of that corner's sweep.\n\n")
+    rows = [
+        ["nominal VOUT", f"{accuracy['nominal']:.4f} V", "tt, 27 C, 3.3 V", source, run.label],
+        ["largest deviation from the nominal", f"{accuracy['deviation'] * 1e3:+.2f} mV",
+         f"{accuracy['corner']}, {accuracy['temperature']:g} C, {accuracy['supply']:g} V", source, run.label],
+        ["three sigma of VOUT at that temperature", f"{accuracy['three_sigma'] * 1e3:.2f} mV",
+         f"{accuracy['temperature']:g} C, from {accuracy['sigma_row']}", source, run.label],
+        ["untrimmed accuracy", f"±{accuracy['total'] * 1e3:.1f} mV (±{accuracy['percent']:.2f} %)", "", source,
+         run.label],
+    ]
+    text += markdown_table(["part", "figure", "where", "source", "run"], rows)
+    if with_model:
+        try:
+            sigma = logged_value(run.bench_folder("model", TYPICAL), "sigma_mv")
+            text += (f"\n\nThe model's own spread at tt gives three sigma of {3 * sigma:.2f} mV from the resistor and "
+                     f"bipolar terms alone (model, run {run.run_name}).")
+        except MissingInput as error:
+            gaps.append(f"model spread: {error}")
+    return text
+
+
+def output_resistance_table(run, gaps, with_model):
+    if not with_model:
+        return "The output resistance from the model's filter block run is not in this draft."
+    rows = []
+    for corner in run.corner_names:
+        try:
+            folder = run.bench_folder("model", corner)
+            resistance = logged_value(folder, "vref_output_kohm")
+            error = logged_value(folder, "vref_error_mv_per_na")
+        except MissingInput as missing:
+            gaps.append(f"output resistance: {missing}")
+            continue
+        rows.append([corner, f"{resistance:.0f}", f"{error:.3f}", "schematic, filter block run of the model bench",
+                     run.label])
+    if not rows:
+        return "The output resistance is not in this draft."
+    return markdown_table(["corner", "output resistance (kohm)", "VREF drop per nA of DC load (mV)", "source", "run"],
+                          rows)
+
+
 def duty_sentence(run, gaps, with_model):
     if with_model:
         try:
             folder = run.bench_folder("model", TYPICAL)
-            nominal = logged_value(folder, "duty_residual_uv_per_pct")
             sigma = logged_value(folder, "duty_residual_sigma_uv_per_pct")
-            return (f"Each percent of duty-cycle error leaves {nominal:.3g} uV of residual offset at VREF at tt, and "
-                    f"{sigma:.3g} uV for one sigma of amplifier mismatch (model, run {run.run_name}).")
+            return (f"Each percent of duty-cycle error leaves {sigma:.3g} uV of residual offset at VREF at tt for one "
+                    f"sigma of amplifier mismatch (model, run {run.run_name}). The offset that a duty-cycle error "
+                    "leaves is the amplifier's own, so a part without mismatch leaves none.")
         except MissingInput as error:
             gaps.append(f"duty-cycle offset: {error}")
     return "The model's figure for the residual offset per percent of duty-cycle error is not in this draft."
@@ -797,6 +900,8 @@ def build(folders, run_names, template_path, signoff_dir, trim_path, layout_pict
     pieces.update({
         "corners": corners_table(reference),
         "duty_offset": duty_sentence(reference, gaps, with_model),
+        "accuracy": accuracy_text(reference, gaps, with_model),
+        "output_resistance": output_resistance_table(reference, gaps, with_model),
         "electrical": electrical,
         "open_rows": open_text,
         "supply_current": supply_current_table(reference, gaps),
@@ -816,7 +921,7 @@ def build(folders, run_names, template_path, signoff_dir, trim_path, layout_pict
     if not template.is_file():
         raise DatasheetError(f"no template {template}")
     text = fill(template.read_text(), pieces)
-    sources = " and ".join(f"{run.run_name} ({shown(run.folder)})" for run in runs)
+    sources = " and ".join(f"{run.run_name} ({run.config['name']})" for run in runs)
     header = (f"<!-- Generated by doc/make_datasheet.py from doc/datasheet.md.in and the sign-off runs {sources}. "
               "Edit the template, not this file. -->\n")
     if draft and gaps:
@@ -832,14 +937,6 @@ def fill(template, pieces):
     if unknown or unused:
         raise DatasheetError(f"the template and the generator disagree: unknown {unknown}, unused {unused}")
     return re.sub(r"\{\{([a-z_:]+)\}\}", lambda match: pieces[match.group(1)], template)
-
-
-def shown(path):
-    path = Path(path).resolve()
-    try:
-        return str(path.relative_to(ROOT))
-    except ValueError:
-        return str(path)
 
 
 def write(out_dir, text, pngs):

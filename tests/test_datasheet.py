@@ -210,11 +210,18 @@ def test_datasheet_of_the_small_case(case, tmp_path):
     assert "estimate from .noise" in text and "(tt 340, fast_hot 410 nV/rtHz)" in text
     assert "| tt | 3.3 | 27 | 48 | transistors, extracted core | c0ffee1 (wisref) |" in text
     assert "| fast_hot | 3.6 | 125 | 61 | transistors, extracted core | c0ffee1 (wisref) |" in text
-    assert "leaves 300 uV of residual offset at VREF at tt, and 120 uV for one sigma" in text
     assert "mean 1.2100 V and sigma 1.00 mV" in text
     assert "fast_hot at 2.7 V (-10.0 mV)" in text
     assert "by 2.00 to 2.00 mV a step" in text and "code 1000 the record gives 1.2100 V" in text
     assert "pass: 430 devices and 19 ports match" in text
+    assert "The untrimmed accuracy of WISREF is ±22.5 mV, ±1.86 % of the nominal 1.2100 V" in text
+    assert "| largest deviation from the nominal | -16.52 mV | fast_hot, 125 C, 2.7 V |" in text
+    assert "| three sigma of VOUT at that temperature | 6.00 mV | 125 C, from vout_sigma_ends at fast_hot |" in text
+    assert "three sigma of 9.90 mV" in text
+    assert "| tt | 502 | 0.502 | schematic, filter block run of the model bench | c0ffee1 (wisref) |" in text
+    assert "| fast_hot | 470 | 0.470 |" in text
+    assert "120 uV of residual offset at VREF at tt for one sigma" in text and "300 uV" not in text
+    assert "/tmp" not in text.splitlines()[0] and "(wisref)" in text.splitlines()[0]
 
     for name in datasheet.FIGURE_NAMES:
         path = out / "datasheet" / f"{name}.png"
@@ -284,3 +291,24 @@ def test_leaving_the_model_out_needs_a_draft(case, tmp_path, capsys):
     text = (tmp_path / "out" / "datasheet.md").read_text()
     assert "left out (--without-model)" in text and "The plot trim is not in this draft" in text
     assert not (tmp_path / "out" / "datasheet" / "trim.png").exists()
+
+
+def test_accuracy_picks_the_worst_temperature_in_either_direction(case):
+    run = datasheet.Run(case / "run" / "wisref", "c0ffee1", case / "signoff", [])
+    hot = datasheet.untrimmed_accuracy(run)
+    assert (hot["corner"], hot["temperature"], hot["supply"]) == ("fast_hot", 125.0, 2.7)
+    assert hot["total"] == pytest.approx(0.01652 + 0.006, abs=1e-6)
+    down = case / "run" / "wisref" / "spec" / "tempco" / "fast_hot" / "tempco_down.dat"
+    down.write_text(down.read_text().replace("-40 1.2049 -40 1.2047", "-40 1.1849 -40 1.1847"))
+    cold = datasheet.untrimmed_accuracy(run)
+    assert (cold["corner"], cold["temperature"]) == ("fast_hot", -40.0)
+    assert cold["deviation"] == pytest.approx(1.1848 - 0.01002 - 1.21, abs=1e-6)
+    assert cold["three_sigma"] == pytest.approx(0.003, abs=1e-9)
+
+
+def test_accuracy_needs_the_spread_rows(case):
+    values = case / "run" / "wisref" / "spec" / "values.csv"
+    values.write_text("".join(line for line in values.read_text().splitlines(keepends=True) if "sigma of" not in line))
+    run = datasheet.Run(case / "run" / "wisref", "c0ffee1", case / "signoff", [])
+    with pytest.raises(MissingInput):
+        datasheet.untrimmed_accuracy(run)
