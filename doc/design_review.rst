@@ -182,3 +182,76 @@ covers it. Design failures met on the way are in ``doc/design_failures.rst``.
      - ``reset_n`` asserts asynchronously and must be released synchronously to ``clk`` by the host's own
        reset synchroniser, as the datasheet states. The flow constrains it as a synchronous input.
      - ``flow_setup_slack`` and ``flow_hold_slack`` at the slow and fast corners, ``logic_bench``.
+
+Review of the landed specification
+==================================
+
+The landed specification was run on a clean clone by a machine that did not build it, and its benches, block
+runs, documents and the README's commands were read against that run. The cases below are the faults it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 22
+     - ``.ci/run`` on another machine failed the bench ``model`` at tt with a singular matrix in the amplifier
+       block run, so the row ``model`` and the fault ``trim_taps_reversed`` went unjudged. The block decks drove
+       CLK without the clock driver's inversion, so phase 1 was phase 2 and the guesses fought the phase latches.
+     - high
+     - The block decks drive CLK through ``benches/clock.sp`` and take the amplifier's and phase generator's
+       guesses from ``benches/nodeset.sp``. The amplifier run keeps its tight tolerances, with the reason in
+       ``doc/design_failures.rst``, and solves without stepping at every corner and crossing.
+     - ``model`` at every corner; ``tests/test_model.py`` (the decks' clock and guesses).
+   * - 23
+     - A point that ngspice reached only by its transient fallback was read as a DC point: the model's amplifier
+       run, and ``op_zero`` at ff_cold (VREF 0.557 V).
+     - high
+     - Every bench that reads ``op``, ``dc``, ``ac`` or ``noise`` runs a post that fails on the fallback's log
+       line, and so does every block run of the model. ``op_zero`` starts the loop at zero at 25 C and follows it
+       over temperature, and ``chop`` and ``supply_step`` start VBG with VREF, so that ff_cold solves.
+     - ``tests/test_measure.py`` and ``tests/test_model.py`` (a log that fell back and one that did not); every
+       row of ``signoff/wisref.toml``; the crossings in ``doc/crossings.rst``.
+   * - 24
+     - No record showed how far a DC figure moves with the solver's settings, so a figure that hangs on the
+       solver's path would pass on one machine only.
+     - medium
+     - ``make solver-check`` reruns vout, tempco, line, stb, op_zero and core_tc at the three corners with
+       reltol=1e-5 and other gmin and source step counts.
+     - ``doc/solver_check.rst`` (outside CI).
+   * - 25
+     - ``start_off`` printed RUN but no row held it, so a start-up circuit that never releases passed its rows
+       at about 0.41 uA.
+     - low
+     - A row holds RUN over VDD at 0.9 or more.
+     - ``start_released_run`` at every corner.
+   * - 26
+     - ``ready`` counts clocks after reset only, so a dip of VDD without a reset leaves it high while VREF
+       starts up again.
+     - medium
+     - reset_n must be asserted whenever VDD is below 2.7 V, brown-outs included. The README's and the
+       datasheet's pin tables and the RTL port say so.
+     - Documents only; ``logic_bench`` holds ready to its count from reset release.
+   * - 27
+     - The pin tables said "no DC load" for VREF without its output resistance of about half a megohm.
+     - medium
+     - The datasheet gives the output resistance and the drop per nA of DC load at each corner, from the
+       model's filter block run, and says that a DC or sampled load needs a buffer.
+     - ``model`` prints ``vref_output_kohm`` and ``vref_error_mv_per_na`` at every corner.
+   * - 28
+     - The datasheet's first line named the build machine's paths, and its duty-cycle sentence gave the
+       numerical residue of a symmetric amplifier beside the one-sigma figure.
+     - low
+     - The generator names the run and configuration only, and gives the one-sigma figure.
+     - ``tests/test_datasheet.py``.
+   * - 29
+     - The README's main command failed on a fresh clone, because the extraction that every bench simulates
+       is made by ``make layout`` only.
+     - medium
+     - ``make main`` builds the tables, the drawn core and its extraction, and runs the chopped bench at tt. The
+       README names it.
+     - ``make main`` and ``make test`` on a fresh clone.

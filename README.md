@@ -33,7 +33,7 @@ datasheet is `doc/datasheet.md`.
 | VSS | ground | substrate and emitters |
 | CLK | input | chop clock, 200 kHz, swings VSS to VDD; held low the chopper stays in phase 1, held high in phase 2 |
 | TRIM[3:0] | static inputs | R2 tap select, binary; code 1000 is the untrimmed value of every figure |
-| VREF | output | filtered reference, for up to 10 pF and no DC load |
+| VREF | output | filtered reference, for up to 10 pF; driven through the filter's half megohm, so a DC or sampled load needs a buffer (output resistance at each corner in the datasheet) |
 | VBG | test output | amplifier output before the filter, carries the chop ripple, not to be loaded |
 
 ## Results
@@ -145,7 +145,7 @@ ripple over duty cycle and clock frequency, yield against sigma), which name the
 | port | direction | function |
 |---|---|---|
 | clk | input | 6.4 MHz system clock |
-| reset_n | input | host power-on reset, asserted until VDD is above 2.7 V, released synchronously to clk |
+| reset_n | input | host power-on reset, released synchronously to clk; asserted whenever VDD is below 2.7 V, at power-up and on every brown-out, because ready counts clocks only |
 | mode[1:0] | input | 00 chopping, 01 and 11 chop clock held low (phase 1), 10 held high (phase 2) |
 | chop_clk | output | 200 kHz, 50 % duty cycle, registered; the divider restarts with a full phase 1 after a hold |
 | ready | output | high 2048 clocks after reset release |
@@ -195,9 +195,10 @@ sampled (the flow takes about 45 s on 2 cores). In all, 9836 s.
 
 ## Commands
 
-The main job is the chopped transient at the typical corner. It prints VREF (`vout_v`) and the ripple (`ripple_mv`):
+The main job is the chopped transient at the typical corner. On a fresh clone it builds the gm/ID tables, the
+drawn core and its extraction first, then prints VREF (`vout_v`) and the ripple (`ripple_mv`):
 
-    signoff sim signoff/wisref.toml chop --corner tt --samples 0
+    make main
 
 The tests, which build the gm/ID tables first, are run with:
 
