@@ -11,6 +11,8 @@ Xcore vbg va tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12
 * Its ceiling is the stage-2 load's, 0.3 V under the supply.
 BSERVO vbg 0 V = min(max(1.2 + 1e4 * (V(va) - V(tap8)), 0.6), {vdd - 0.3})
 
+.include dc_solver.sp
+
 .control
 save vbg xcore.vcore
 dc temp -40 125 5

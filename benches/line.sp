@@ -10,6 +10,7 @@ VCK ckdrive 0 {vdd * (1 - chopphase)}
 
 .param vbgguess=1.2
 .include nodeset.sp
+.include dc_solver.sp
 
 .control
 save v(vref)

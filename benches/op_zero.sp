@@ -13,6 +13,7 @@ VCK ckdrive 0 0
 * latches held), they sent Newton off course at ff, 2.7 V, -40 C, and with no guesses at all at tt.
 .param vbgguess=1.2
 .include nodeset.sp
+.include dc_solver.sp
 .nodeset v(vbg)=0 v(vref)=0
 
 .control

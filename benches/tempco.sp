@@ -10,6 +10,7 @@ VCK ckdrive 0 {vdd * (1 - chopphase)}
 
 .param vbgguess=1.2
 .include nodeset.sp
+.include dc_solver.sp
 
 .control
 * Each sweep starts at 25 C, near the guesses: a first point at -40 C fails to converge.

@@ -265,3 +265,22 @@ Chopped run's starting point at ff_cold
 - Fix: ``chop`` and ``supply_step`` hold both VBG and VREF at the average. ff_cold then solved and settled
   (1.2093 V, 0.243 mV of ripple, 0.30 mV from the DC average), and tt gave the figures it gave before
   (1.2136 V, 0.223 mV, 0.18 mV).
+
+DC sweeps accepted short of the solution
+----------------------------------------
+
+- Seen: the first solver check (the DC benches at reltol=1e-5 against the sign-off's 1e-4, first-cut amplifier)
+  moved ``tempco`` by 0.24 ppm/C at each corner, ``op_zero`` at fast_hot by 47 uV and the core's flat point
+  (``core_tc``) by 0.3 to 4.8 C. The core alone at tt jumped by 52 uV between 85 and 90 C at reltol=1e-4 and ran
+  smooth at 1e-5. The operating points of ``vout`` and the loop gain of ``stb`` did not move.
+- Cause: a DC sweep starts each point from the last one, and at reltol=1e-4 Newton may stop 120 uV from VBG's
+  solution. Under the loop's gain of 1e4 (the amplifier's, or the core bench's servo) it accepted points up to
+  50 uV short, in segments. A single operating point ends its gmin stepping at full accuracy, so ``vout`` did not
+  show it.
+- Fix: the sweeps (``tempco``, ``line``, ``op_zero``, ``core_tc``) include ``benches/dc_solver.sp``, which sets
+  reltol=1e-6 for them alone. Their figures then equal those at 1e-5 within the digits printed, and every corner
+  converges. Looser sweeps were not kept, and the transients keep the sign-off's 1e-4.
+- The tight sweep put the core's flat point at 125.5 C at slow_cold, outside -40 to 125 C, where the loose one
+  had read 120.7 C. The tap segments grew from 0.52 to 0.53 um, which tilts every corner by about -0.36 uV/K: the
+  flat point is now 15.4, 123.8 and -39.2 C at tt, slow_cold and fast_hot, box 7.45, 21.5 and 15.5 ppm/C (core
+  alone, extracted, at commit of this note's landing). The core was redrawn and is clean in DRC and LVS.

@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
 UNIT = (1e-6, 14e-6)            # w, l of the core's resistor unit
-TRIM = (1e-6, 0.52e-6)          # w, l of a tap segment
+TRIM = (1e-6, 0.53e-6)          # w, l of a tap segment
 SIMULATION_LIMIT_S = 3600       # only a hung ngspice reaches this
 
 
@@ -258,7 +258,7 @@ VUNITB unitb 0 0.89
 XUNIT unita unitb 0 rppd w=1u l=14u b=0
 VTRIMA trima 0 0.9
 VTRIMB trimb 0 0.89
-XTRIM trima trimb 0 rppd w=1u l=0.52u b=0
+XTRIM trima trimb 0 rppd w=1u l={TRIM[1] * 1e6:g}u b=0
 
 .control
 {sweep_lines("v(qdense) v(qdenseup) v(qsparse) v(qsparseup) i(vsubqdense) i(vsubqdenseup) i(vsubqsparse) i(vsubqsparseup) i(vunita) i(vtrima)", "devices")}.endc

@@ -24,14 +24,15 @@ DIVIDER_TARGET = 10e-6         # current in R5
 VBG_TARGET = 1.20
 UNIT_LENGTH = 14e-6            # one rppd unit segment
 UNIT_WIDTH = 1e-6              # narrow, so the VB path keeps its pole far above crossover
-TRIM_LENGTH = 0.52e-6          # tap segment; its share of R2B and R3 is the fine step of the PTAT gain
+TRIM_LENGTH = 0.53e-6          # tap segment; its share of R2B and R3 is the fine step of the PTAT gain
 TRIM_TAPS = 16
 TRIM_CODE = 8                  # code 1000, the untrimmed tap
 DUMMIES = 2                    # shorted units at each end of the resistor array
 
 # The model's own choice (--search) was R5 = 26 with 0.5 um taps. Its curvature is twice the kit's, so the counts
 # and the tap length were refitted on the core alone at five corners and crossings (core_tc runs), which puts the
-# flat point inside -40 to 125 C at tt, slow_cold and fast_hot and lowers the worst crossing to 36 ppm/C.
+# flat point inside -40 to 125 C at tt, slow_cold and fast_hot and lowers the worst crossing to 36 ppm/C. The taps
+# grew from 0.52 to 0.53 um once core_tc solved its sweep tightly, which had put slow_cold at 125.5 C.
 COUNTS = {"R2A": 13, "R2B": 63, "R3": 19, "R4": 4, "R5": 24}
 
 

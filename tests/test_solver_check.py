@@ -55,3 +55,12 @@ def test_the_document_names_the_run_and_counts_the_fragile_points():
     assert "abc1234 on 2026-12-26" in text
     assert "Fragile points: 3 of 6." in text
     assert "not measured" in text
+
+
+def test_the_second_set_retunes_the_sweeps_tolerance_line_only():
+    text = "* DC SWEEP TOLERANCE\n.option reltol=1e-6\n"
+    assert solver_check.retuned(text, "reltol=1e-5") == "* DC SWEEP TOLERANCE\n.option reltol=1e-5\n"
+    with pytest.raises(MeasureError):
+        solver_check.retuned("* no option here\n", "reltol=1e-5")
+    with pytest.raises(MeasureError):
+        solver_check.retuned(".option reltol=1e-6\n.option gmin=1e-13\n", "reltol=1e-5")
