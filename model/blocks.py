@@ -387,6 +387,7 @@ VDD vdd 0 {{vdd}} AC 1
 VCK ckdrive 0 {{vdd * (1 - chopphase)}}
 .param vbgguess=1.2
 .include {ROOT}/benches/nodeset.sp
+.include {ROOT}/benches/dc_solver.sp
 
 .control
 save v(vref)
