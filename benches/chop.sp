@@ -10,8 +10,8 @@ VDD vdd 0 {vdd}
 VCK ckdrive ckhold PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 VHOLD ckhold 0 {vdd * (1 - chopphase) * (1 - chopping)}
 
-.param vbgguess=1.2
 .include nodeset.sp
+.include corner_guess.sp
 * VBG is started with VREF, since the filter carries no DC current. With VREF alone held at the average, the
 * transient's operating point turned singular and fell back at ff, 2.7 V, -40 C.
 .ic v(vref)={vref0} v(vbg)={vref0}

@@ -30,7 +30,6 @@ AHIGH [chopbd readyd] [ckdrive ready] toanalog
 .model toanalog dac_bridge(out_low=0 out_high={vdd} out_undef=0)
 RREADY ready 0 1meg
 
-.param vbgguess=1.2
 .include nodeset.sp
 
 .control

@@ -74,6 +74,30 @@ def logged_value(path, name):
     return value
 
 
+def logged_values(path, name):
+    """Every 'name = number' line of an ngspice log, in order."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no log {path}")
+    found = re.findall(rf"^{re.escape(name)}\s*=\s*(\S+)", path.read_text(errors="replace"), re.M)
+    try:
+        values = [float(text) for text in found]
+    except ValueError:
+        raise MeasureError(f"{path}: a {name} line is not a number") from None
+    if not all(math.isfinite(value) for value in values):
+        raise MeasureError(f"{path}: {name} is not finite")
+    return values
+
+
+def run_min_share(path, count):
+    """The lowest RUN over the supply of the `count` solutions or sweeps that the deck printed. A DC point can
+    settle with the start-up circuit half released, so every DC bench holds RUN high."""
+    shares = logged_values(path, "run_share")
+    if len(shares) != count:
+        raise MeasureError(f"{path} prints run_share {len(shares)} times, not {count}")
+    return min(shares)
+
+
 # DC FIGURES
 def box_ppm(temperatures, values):
     """Box-method temperature coefficient in ppm/C."""
@@ -317,7 +341,8 @@ def post_tempco(folder):
     temperatures, (phase1, phase2) = joined_sweeps(read_columns(folder / "tempco_up.dat", 2),
                                                    read_columns(folder / "tempco_down.dat", 2))
     average = (phase1 + phase2) / 2
-    return {"tc_ppm": box_ppm(temperatures, average), "vout_min_v": average.min(), "vout_max_v": average.max()}
+    return {"tc_ppm": box_ppm(temperatures, average), "vout_min_v": average.min(), "vout_max_v": average.max(),
+            "run_min_share": run_min_share(folder / "run.log", 4)}
 
 
 def corner_temperature():
@@ -339,12 +364,14 @@ def post_op_zero(folder, temperature=None):
     if not temperatures[0] <= temperature <= temperatures[-1]:
         raise MeasureError(f"the sweep from {temperatures[0]:g} to {temperatures[-1]:g} C misses {temperature:g} C")
     return {"vout_zero_v": float(np.interp(temperature, temperatures, vref)),
-            "vout_zero_min_v": vref.min(), "vout_zero_max_v": vref.max()}
+            "vout_zero_min_v": vref.min(), "vout_zero_max_v": vref.max(),
+            "run_min_share": run_min_share(folder / "run.log", 2)}
 
 
 def post_line(folder):
     supplies, (phase1, phase2) = read_columns(folder / "line.dat", 2)
-    return {"line_mv_per_v": line_mv_per_v(supplies, (phase1 + phase2) / 2)}
+    return {"line_mv_per_v": line_mv_per_v(supplies, (phase1 + phase2) / 2),
+            "run_min_share": run_min_share(folder / "run.log", 2)}
 
 
 def post_core(folder):
@@ -359,7 +386,11 @@ def post_solved(folder):
     return {}
 
 
-POSTS = {"solved": post_solved, "chop": post_chop, "startup": post_startup, "hold": post_hold, "supply_step": post_supply_step, "stb": post_stb,
+def post_vout(folder):
+    return {"run_min_share": run_min_share(folder / "run.log", 2)}
+
+
+POSTS = {"solved": post_solved, "vout": post_vout, "chop": post_chop, "startup": post_startup, "hold": post_hold, "supply_step": post_supply_step, "stb": post_stb,
          "noise": post_noise,
          "op_zero": post_op_zero, "tempco": post_tempco, "line": post_line, "core": post_core}
 

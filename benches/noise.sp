@@ -8,8 +8,8 @@ VDD vdd 0 {vdd} AC 1
 .param chopphase=0
 VCK ckdrive 0 {vdd * (1 - chopphase)}
 
-.param vbgguess=1.2
 .include nodeset.sp
+.include corner_guess.sp
 
 .control
 noise v(vref) vdd dec 10 10 100k

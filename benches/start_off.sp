@@ -14,8 +14,8 @@ VSTART vdd vdds 0
 VSENSE vbg vbgs 0
 CLOAD vref 0 10p
 
-.param vbgguess=1.2
 .include nodeset.sp
+.include corner_guess.sp
 
 .control
 op

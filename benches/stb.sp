@@ -14,8 +14,8 @@ VINJ vbg vbga DC 0 AC 1
 IINJ 0 vbg DC 0 AC 0
 CLOAD vref 0 10p
 
-.param vbgguess=1.2
 .include nodeset.sp
+.include corner_guess.sp
 
 .control
 save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch

@@ -8,27 +8,36 @@ VDD vdd 0 {vdd}
 .param chopphase=0
 VCK ckdrive 0 {vdd * (1 - chopphase)}
 
-.param vbgguess=1.2
 .include nodeset.sp
+* The sweeps start at 25 C
+.param celsius=25
 .include dc_solver.sp
 
 .control
 * Each sweep starts at 25 C, near the guesses: a first point at -40 C fails to converge.
-save v(vref)
+save v(vref) v(vdd) v(xdut.xbody.run)
 dc temp 25 125 5
 let up1 = v(vref)
+let run_share = vecmin(v(xdut.xbody.run) / v(vdd))
+print run_share
 dc temp 25 -40 -5
 let down1 = v(vref)
+let run_share = vecmin(v(xdut.xbody.run) / v(vdd))
+print run_share
 alterparam chopphase=1
 reset
-save v(vref)
+save v(vref) v(vdd) v(xdut.xbody.run)
 dc temp 25 125 5
 let up1 = dc1.up1
 let up2 = v(vref)
+let run_share = vecmin(v(xdut.xbody.run) / v(vdd))
+print run_share
 wrdata tempco_up.dat up1 up2
 dc temp 25 -40 -5
 let down1 = dc2.down1
 let down2 = v(vref)
+let run_share = vecmin(v(xdut.xbody.run) / v(vdd))
+print run_share
 wrdata tempco_down.dat down1 down2
 .endc
 .end

@@ -217,13 +217,13 @@ def clock_lines(held):
     return f"VCK ckdrive 0 {{vdd * (1 - ({held}))}}\n.include {ROOT}/benches/clock.sp\n"
 
 
-def block_guesses(blocks=("xamp", "xphase"), nets=("p1", "p1b", "p2", "p2b")):
-    """The benches' working-point guesses (benches/nodeset.sp) for the amplifier and phase generator, with
-    their paths in a deck that instantiates Xamp and Xphase at the top. They follow chopphase as the benches'
+def block_guesses(celsius, blocks=("xamp", "xphase"), nets=("p1", "p1b", "p2", "p2b")):
+    """The benches' working-point guesses (benches/nodeset.sp) for the amplifier and phase generator at `celsius`,
+    with their paths in a deck that instantiates Xamp and Xphase at the top. They follow chopphase as the benches'
     own do."""
     text = (ROOT / "benches" / "nodeset.sp").read_text()
-    levels = re.search(r"^\.param p1level=.*$", text, re.M)
-    if not levels:
+    levels = re.findall(r"^\.param .*$", text, re.M)
+    if not any("p1level=" in line for line in levels):
         raise BlockError("benches/nodeset.sp sets no phase levels")
     kept = []
     for path, value in re.findall(r"v\(xdut\.xbody\.([\w.]+)\)=(\{[^}]*\}|\S+)", text):
@@ -231,7 +231,7 @@ def block_guesses(blocks=("xamp", "xphase"), nets=("p1", "p1b", "p2", "p2b")):
             kept.append(f"v({path})={value}")
     if not any(item.startswith("v(xamp.") for item in kept) or not any(item.startswith("v(p1)") for item in kept):
         raise BlockError("benches/nodeset.sp holds no guesses for the amplifier or the phases")
-    return levels[0] + "\n" + "".join(f".nodeset {item}\n" for item in kept)
+    return "\n".join(levels) + f"\n.param celsius={celsius:g}\n" + "".join(f".nodeset {item}\n" for item in kept)
 
 
 def sweep_lines(vectors, stem):
@@ -285,11 +285,12 @@ BLOAD vbga 0 I = {load_poly} + (v(vbga) - ({vbg_poly})) / {load_ohms:.6e}
 BSERVO vb 0 V = v(va) + v(vbga) - ({vbg_poly}) - offset
 
 .nodeset v(vbga)=1.2
-{block_guesses()}
+{block_guesses(25)}
 .control
 save va vb vbga
 {sweep_lines("v(va)-v(vb) v(vbga)", "amp_p1")}{step_lines("p1", step, celsius)}alterparam chopphase=1
 alterparam offset=0
+alterparam celsius=25
 reset
 save va vb vbga
 {sweep_lines("v(va)-v(vb) v(vbga)", "amp_p2")}{step_lines("p2", step, celsius)}.endc
@@ -299,7 +300,7 @@ save va vb vbga
 
 def step_lines(phase, step, celsius):
     """An operating point at the corner's temperature with the output moved by `step`, for the gain."""
-    return (f"alterparam offset={step}\nreset\noption temp={celsius}\nop\n"
+    return (f"alterparam offset={step}\nalterparam celsius={celsius}\nreset\noption temp={celsius}\nop\n"
             f"let {phase}_step_error = v(va) - v(vb)\nlet {phase}_step_output = v(vbga)\n"
             f"print {phase}_step_error {phase}_step_output\n")
 
@@ -316,7 +317,7 @@ VA va 0 {va:.9f} AC 1
 VB vb 0 {va - error:.12f}
 ILOAD vbga 0 {load:.6e}
 .nodeset v(vbga)=1.2
-{block_guesses()}
+{block_guesses(celsius)}
 .control
 op
 print v(vbga) @n.xamp.xm1.nsg13_hv_pmos[gm] @n.xamp.xm3.nsg13_hv_nmos[gm]
@@ -385,8 +386,8 @@ def transistor_deck(header_path, netlist_path, vdd, celsius):
 VDD vdd 0 {{vdd}} AC 1
 .param chopphase=0
 VCK ckdrive 0 {{vdd * (1 - chopphase)}}
-.param vbgguess=1.2
 .include {ROOT}/benches/nodeset.sp
+.param celsius=25
 .include {ROOT}/benches/dc_solver.sp
 
 .control
@@ -395,6 +396,7 @@ save v(vref)
 reset
 save v(vref)
 {sweep_lines("v(vref)", "whole_p2")}alterparam chopphase=0
+alterparam celsius={celsius}
 reset
 option temp={celsius}
 noise v(vref) vdd dec 10 10 100k

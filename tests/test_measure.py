@@ -232,9 +232,10 @@ def test_a_bench_whose_log_is_missing_fails(tmp_path, capsys):
 def test_a_bench_with_good_data_but_a_fallback_fails(tmp_path, capsys):
     supplies = np.linspace(2.7, 3.6, 10)
     np.savetxt(tmp_path / "line.dat", np.column_stack([supplies, 1.2 + 0 * supplies, supplies, 1.2 + 0 * supplies]))
-    (tmp_path / "run.log").write_text((CASES / "solver" / "solved.log").read_text())
+    released = "run_share = 1.0\nrun_share = 0.9999\n"
+    (tmp_path / "run.log").write_text((CASES / "solver" / "solved.log").read_text() + released)
     assert measure.main(["line", str(tmp_path)]) == 0
-    (tmp_path / "run.log").write_text((CASES / "solver" / "fell_back.log").read_text())
+    (tmp_path / "run.log").write_text((CASES / "solver" / "fell_back.log").read_text() + released)
     assert measure.main(["line", str(tmp_path)]) == 1
 
 
@@ -359,6 +360,7 @@ def test_op_zero_reads_the_corner_temperature_in_both_sweeps(tmp_path, monkeypat
     down = np.arange(25.0, -41.0, -5.0)
     np.savetxt(tmp_path / "op_zero_up.dat", np.column_stack([up, 1.2 + 1e-5 * up]))
     np.savetxt(tmp_path / "op_zero_down.dat", np.column_stack([down, 1.2 + 1e-5 * down]))
+    (tmp_path / "run.log").write_text("run_share = 1.0\nrun_share = 0.98\n")
     for corner, expected in ((-40.0, 1.2 - 4e-4), (125.0, 1.2 + 1.25e-3), (27.0, 1.2 + 2.7e-4)):
         monkeypatch.setenv("SIGNOFF_TEMP", str(corner))
         figures = measure.post_op_zero(tmp_path)
@@ -383,3 +385,34 @@ def test_op_zero_refuses_an_unknown_or_unswept_temperature(tmp_path, monkeypatch
     monkeypatch.setenv("SIGNOFF_TEMP", "27")
     with pytest.raises(MeasureError):
         measure.post_op_zero(tmp_path)
+
+
+# WORKING STATE OF DC POINTS
+def test_run_share_takes_the_lowest_in_either_order(tmp_path):
+    log = tmp_path / "run.log"
+    for text in ("run_share = 0.334\nrun_share = 1.0\n", "run_share = 1.0\nrun_share = 0.334\n"):
+        log.write_text("first = 1.2\n" + text)
+        assert measure.run_min_share(log, 2) == pytest.approx(0.334)
+        assert measure.post_vout(tmp_path)["run_min_share"] == pytest.approx(0.334)
+
+
+def test_run_share_needs_every_point_and_numbers(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("run_share = 1.0\n")
+    with pytest.raises(MeasureError):
+        measure.run_min_share(log, 2)
+    log.write_text("run_share = 1.0\nrun_share = l.0\n")
+    with pytest.raises(MeasureError):
+        measure.run_min_share(log, 2)
+    with pytest.raises(MeasureError):
+        measure.run_min_share(tmp_path / "absent.log", 2)
+
+
+def test_a_half_released_start_up_shows_in_the_tempco_figures(tmp_path):
+    up = np.arange(25.0, 126.0, 5.0)
+    down = np.arange(25.0, -41.0, -5.0)
+    np.savetxt(tmp_path / "tempco_up.dat", np.column_stack([up, 1.2 + 0 * up, up, 1.2 + 0 * up]))
+    np.savetxt(tmp_path / "tempco_down.dat", np.column_stack([down, 1.2 + 0 * down, down, 1.2 + 0 * down]))
+    (tmp_path / "run.log").write_text("run_share = 1.0\nrun_share = 0.999\nrun_share = 0.307\nrun_share = 1.0\n")
+    figures = measure.post_tempco(tmp_path)
+    assert figures["run_min_share"] == pytest.approx(0.307) and figures["tc_ppm"] == pytest.approx(0.0)

@@ -300,9 +300,10 @@ def test_block_runs_refuse_a_fallback_and_an_error():
 
 
 def test_block_guesses_follow_the_benches_and_the_phase():
-    guesses = blocks.block_guesses()
+    guesses = blocks.block_guesses(125)
     assert "xdut" not in guesses
-    assert ".param p1level={vdd * (1 - chopphase)}" in guesses
+    assert ".param p1level={supply * (1 - chopphase)}" in guesses and ".param celsius=125" in guesses
+    assert guesses.index(".param celsius=27") < guesses.index(".param celsius=125")
     assert ".nodeset v(p1)={p1level}" in guesses and ".nodeset v(p2)={p2level}" in guesses
     assert ".nodeset v(xphase.latch1)={p1level}" in guesses
     assert any(line.startswith(".nodeset v(xamp.") for line in guesses.splitlines())
