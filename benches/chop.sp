@@ -1,6 +1,6 @@
 WISREF chopped transient into 10 pF from the frozen-phase average
 .param vdd=3.3
-.param vref0=1.2
+.param vref0=1.2 vbg0=1.2
 .param chopphase=0 chopping=0
 .include ../circuits/wisref.sp
 .include fixture.sp
@@ -12,9 +12,10 @@ VHOLD ckhold 0 {vdd * (1 - chopphase) * (1 - chopping)}
 
 .include nodeset.sp
 .include corner_guess.sp
-* VBG is started with VREF, since the filter carries no DC current. With VREF alone held at the average, the
-* transient's operating point turned singular and fell back at ff, 2.7 V, -40 C.
-.ic v(vref)={vref0} v(vbg)={vref0}
+* VBG is held at its own phase-2 value, where the clock starts. With VREF alone held, the transient's
+* operating point turned singular and fell back at ff, 2.7 V, -40 C, and VBG held at the average drove the
+* first stage of a mismatched amplifier to its rail, which the filter then took periods to forget.
+.ic v(vref)={vref0} v(vbg)={vbg0}
 
 .control
 save v(vref) vidd#branch
@@ -29,8 +30,9 @@ let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
+alterparam vbg0 = $&second
 reset
-tran 5n 60u
+tran 50n 60u
 wrdata chop.dat v(vref) i(vidd)
 .endc
 .end

@@ -37,7 +37,7 @@ set num_threads=1
 * XSPICE devices lower trtol to 1 for the whole circuit. xtrtol keeps the default of the other benches.
 set xtrtol=7
 save v(vref) v(vdd) v(ready) v(clk)
-tran 5n 331u
+tran 50n 331u
 meas tran vref_mean_v avg v(vref) from=321u to=331u
 meas tran ready_end find v(ready) at=331u
 meas tran vdd_end find v(vdd) at=331u

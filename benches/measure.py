@@ -320,6 +320,7 @@ def post_stb(folder):
         figures[f"beta{phase}"] = beta
         # the finite-gain error at VOUT, 1.2 V/(A beta), which chopping does not remove
         figures[f"gain_error{phase}_mv"] = 1.2 / abs(gain[0]) * 1e3
+    figures["gain_error_mv"] = max(figures["gain_error1_mv"], figures["gain_error2_mv"])
     return figures
 
 

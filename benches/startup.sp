@@ -9,7 +9,7 @@ VCK ckdrive 0 PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 
 .control
 save v(vdd) v(vref) v(xdut.xbody.run)
-tran 20n 320u uic
+tran 100n 320u uic
 wrdata startup.dat v(vdd) v(vref) v(xdut.xbody.run)
 .endc
 .end

@@ -1,7 +1,7 @@
 WISREF supply steps from 2.7 to 3.6 V and back while chopping
 .param vdd=3.3
 .param vlow=2.7 vhigh=3.6
-.param vref0=1.2
+.param vref0=1.2 vbg0=1.2
 .param chopphase=0 chopping=0
 .include ../circuits/wisref.sp
 .include fixture.sp
@@ -20,9 +20,10 @@ BCK ckdrive 0 V = v(vdd) * v(ckunit)
 .include nodeset.sp
 .param supply={vlow}
 .include corner_guess.sp
-* VBG is started with VREF, since the filter carries no DC current. With VREF alone held at the average, the
-* transient's operating point turned singular and fell back at ff, 2.7 V, -40 C.
-.ic v(vref)={vref0} v(vbg)={vref0}
+* VBG is held at its own phase-2 value, where the clock starts. With VREF alone held, the transient's
+* operating point turned singular and fell back at ff, 2.7 V, -40 C, and VBG held at the average drove the
+* first stage of a mismatched amplifier to its rail, which the filter then took periods to forget.
+.ic v(vref)={vref0} v(vbg)={vbg0}
 
 .control
 save v(vdd) v(vref) v(xdut.xbody.run)
@@ -37,8 +38,9 @@ let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
+alterparam vbg0 = $&second
 reset
-tran 5n 130u
+tran 50n 130u
 wrdata supply_step.dat v(vdd) v(vref) v(xdut.xbody.run)
 .endc
 .end

@@ -73,6 +73,7 @@ LABELS = {
     "op_zero_run_released": "Lowest RUN over VDD along the sweeps from zero",
     "amp_gain_1": "Amplifier DC gain, phase 1",
     "amp_gain_2": "Amplifier DC gain, phase 2",
+    "amp_gain_error": "Finite-gain error at VOUT, 1.2 V/(A beta)",
     "logic_chop_vref": "Mean VREF, chopped by the control logic RTL from reset",
     "logic_chop_ready": "ready over VDD at the end of that run",
     "model_every_corner": "Model against transistors at every corner",

@@ -24,8 +24,8 @@ RPPD_MISMATCH = {"rsh_pct_um": 1.5, "w_um1p5": 0.01, "l_um1p5": 0.01}
 # MOS threshold mismatch of the kit's hv devices (delvto_mm, V um) and the amplifier's pair and mirror areas
 PMOS_AVT = 4.5e-3
 NMOS_AVT = 7e-3
-PAIR_AREA_UM2 = 200 * 3
-MIRROR_AREA_UM2 = 37.5 * 16
+PAIR_AREA_UM2 = 250 * 4
+MIRROR_AREA_UM2 = 26 * 4
 NOISE_SPOTS = {"white": 1e5, "spot": 1e3, "flicker": 10.0}
 
 

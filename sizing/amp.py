@@ -15,10 +15,14 @@ I_STAGE2 = 32 * I_BIAS
 I_CORE = 20e-6
 GBW = 3e6
 
-PAIR_L, PAIR_AREA = 3.0, 600.0
-MIRROR_L, MIRROR_AREA = 16.0, 600.0
+PAIR_L, PAIR_AREA = 4.0, 1000.0
+MIRROR_L, MIRROR_GMID = 4.0, 15.0
+CASCODE_L, CASCODE_GMID = 2.0, 20.0
+MIRROR_VDS = 0.25
+CASCODE_BIAS_L = 8.0
+CASCODE_BODY = 0.075  # V, the tables are at VSB = 0 and the cascodes' sources sit MIRROR_VDS up
 SOURCE_L, SOURCE_GMID = 2.0, 8.0
-STAGE2_L, STAGE2_GAP = 1.0, 0.0
+STAGE2_L, STAGE2_GAP, STAGE2_FINGERS = 1.0, 0.0, 8
 
 
 def load(folder, polarity, length):
@@ -61,7 +65,7 @@ def line(name, width, length, reason, fingers=None):
 
 def main():
     folder = sys.argv[1] if len(sys.argv) > 1 else os.path.join("build", "gmid")
-    nmos = {length: load(folder, "nmos", length) for length in (0.45, STAGE2_L, MIRROR_L)}
+    nmos = {length: load(folder, "nmos", length) for length in (0.45, STAGE2_L, CASCODE_L, MIRROR_L, CASCODE_BIAS_L)}
     pmos = {length: load(folder, "pmos", length) for length in (SOURCE_L, PAIR_L)}
 
     # BIAS AND CURRENT SOURCES
@@ -90,21 +94,39 @@ def main():
              f"gm/gds {pair['gm_gds']:.0f}, {PAIR_AREA:g} um2", 8)
 
     # MIRROR
-    mirror_width = MIRROR_AREA / MIRROR_L
+    # The output chopper removes the mirror's offset, so M3 and M4 can be short and wide for a low NG, which
+    # leaves the pair headroom at 125 C. The cascodes give the output resistance.
+    mirror = at_gmid(nmos[MIRROR_L], MIRROR_GMID)
+    mirror_width = round(I_TAIL / 2 / mirror["id_w"])
     mirror = at_density(nmos[MIRROR_L], I_TAIL / 2 / mirror_width)
     for name in ("M3", "M4"):
         line(name, mirror_width, MIRROR_L,
-             f"gm/ID {mirror['gm_id']:.1f}, gm/gds {mirror['gm_gds']:.0f}, "
-             f"VGS {mirror['vgs']:.2f} V, {MIRROR_AREA:g} um2", 1)
+             f"gm/ID {mirror['gm_id']:.1f}, NG {mirror['vgs']:.2f} V, short and wide, offset chopped", 1)
+    cascode = at_gmid(nmos[CASCODE_L], CASCODE_GMID)
+    cascode_width = 2 * round(I_TAIL / 2 / cascode["id_w"] / 2)
+    cascode = at_density(nmos[CASCODE_L], I_TAIL / 2 / cascode_width)
+    for name in ("M3C", "M4C"):
+        line(name, cascode_width, CASCODE_L,
+             f"cascode, gm/ID {cascode['gm_id']:.1f}, gm/gds {cascode['gm_gds']:.0f}", 1)
+
+    # CASCODE BIAS
+    # A long diode alone, without a resistor under it, keeps CASC stiff and leaves one node fewer. Through a
+    # 200 kOhm resistor CASC lagged during gmin stepping and steered the start-up latch to a half-released state.
+    line("M11", unit_width, SOURCE_L, f"one bias unit, {I_BIAS * 1e6:g} uA", 1)
+    casc = cascode["vgs"] + CASCODE_BODY + MIRROR_VDS
+    diode = at_vgs(nmos[CASCODE_BIAS_L], casc)
+    diode_width = round(I_BIAS / diode["id_w"], 1)
+    line("M10", diode_width, CASCODE_BIAS_L,
+         f"diode, VGS {casc:.2f} V at {I_BIAS * 1e6:g} uA puts M3 and M4 at {MIRROR_VDS:g} V, gm/ID {diode['gm_id']:.1f}", 1)
 
     # STAGE 2
     stage2_current = I_STAGE2 - I_CORE
     stage2 = at_vgs(nmos[STAGE2_L], mirror["vgs"] - STAGE2_GAP)
-    stage2_width = 2 * round(stage2_current / stage2["id_w"] / 2)
+    stage2_width = STAGE2_FINGERS * round(stage2_current / stage2["id_w"] / STAGE2_FINGERS)
     gm6 = stage2["gm_id"] * stage2_current
     line("M6", stage2_width, STAGE2_L,
          f"VGS equal to the mirror's at {stage2_current * 1e6:g} uA, "
-         f"gm {gm6 * 1e6:.0f} uS", 2)
+         f"gm/ID {stage2['gm_id']:.1f}, gm {gm6 * 1e6:.0f} uS", STAGE2_FINGERS)
     line("M9", 20, 0.45, "run switch, triode at RUN high, drop under 10 mV at 50 uA", 2)
 
     # MILLER COMPENSATION

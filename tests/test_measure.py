@@ -351,6 +351,7 @@ def test_stb_figures_of_a_known_loop_in_each_phase(tmp_path):
     assert figures["beta1"] == pytest.approx(0.1) and figures["beta2"] == pytest.approx(0.12)
     assert figures["gain_error1_mv"] == pytest.approx(0.12, rel=1e-3)
     assert figures["gain_error2_mv"] == pytest.approx(0.4, rel=1e-3)
+    assert figures["gain_error_mv"] == pytest.approx(0.4, rel=1e-3)
     assert figures["pm1_deg"] > 60 and figures["pm2_deg"] > 60
 
 

@@ -307,7 +307,7 @@ def test_block_guesses_follow_the_benches_and_the_phase():
     assert ".nodeset v(p1)={p1level}" in guesses and ".nodeset v(p2)={p2level}" in guesses
     assert ".nodeset v(xphase.latch1)={p1level}" in guesses
     assert any(line.startswith(".nodeset v(xamp.") for line in guesses.splitlines())
-    assert "xstart" not in guesses and "v(vbg)" not in guesses
+    assert ".nodeset v(xstart" not in guesses and ".nodeset v(vbg)" not in guesses
 
 
 def test_block_decks_drive_clk_through_the_benches_inverter():
