@@ -35,6 +35,9 @@
 .nodeset v(xdut.xbody.xstart.pgate)={guess_xstart_pgate} v(xdut.xbody.xstart.mirror)={guess_xstart_mirror}
 .nodeset v(xdut.xbody.xstart.tail)={guess_xstart_tail} v(xdut.xbody.xstart.emit)={guess_xstart_emit}
 .nodeset v(xdut.xbody.xstart.split1)={guess_xstart_split1} v(xdut.xbody.xstart.split3)={guess_xstart_split3}
+* The internal substrate nodes of the cell's bipolars sit at a few hundred nanovolts. Left free, they swung
+* far enough in the first iterations that Newton failed at 2.7 V.
+.nodeset v(xdut.xbody.xstart.xq1.s1)=0 v(xdut.xbody.xstart.xq2.s1)=0
 
 * AMPLIFIER
 .param guess_xamp_out1={0.635 - 1.15e-3 * warmer} guess_xamp_ng={0.635 - 1.15e-3 * warmer}

@@ -8,82 +8,99 @@ VDD vdd 0 {vdd}
 .param chopphase=0
 VCK ckdrive 0 {vdd * (1 - chopphase)}
 
+* Each phase is solved at 25 C and followed by a DC sweep to the corner's temperature. Solved at -40 C or 125 C
+* directly, mismatch samples needed gmin stepping, which ran for minutes or ended on the start-up circuit's
+* metastable point.
 .include nodeset.sp
-.include corner_guess.sp
+.param celsius=25
+.include dc_solver.sp
 
 .control
-op
-let first = v(vref)
-let run_first = v(xdut.xbody.run) / v(vdd)
+let corner = $temp
+let steps = ceil(abs(corner - 25) / 5)
+if steps < 1
+  let steps = 1
+end
+let step = (corner - 25) / steps
+if step = 0
+  let step = 1
+end
+dc temp 25 $&corner $&step
+let last = length(v(vref)) - 1
+let first = v(vref)[last]
+let run_first = v(xdut.xbody.run)[last] / v(vdd)[last]
 alterparam chopphase=1
 reset
-op
-let second = v(vref)
-let run_second = v(xdut.xbody.run) / v(vdd)
-let first = op1.first
-let run_first = op1.run_first
+dc temp 25 $&corner $&step
+let last = length(v(vref)) - 1
+let second = v(vref)[last]
+let run_second = v(xdut.xbody.run)[last] / v(vdd)[last]
+let first = dc1.first
+let run_first = dc1.run_first
 
 * RE-SOLVE A PHASE ON THE METASTABLE POINT
 * Gmin stepping from the guesses can end on the start-up circuit's metastable point (RUN near 1.1 V), which is
-* a DC solution too. A phase that ends there is solved again from the other phase's point, which differs from
-* its own by millivolts, and both points are printed with their RUN.
+* a DC solution too. A phase that ends there is solved again from the other phase's point at 25 C, which differs
+* from its own by millivolts, and both points are printed with their RUN.
 if run_first < 0.9
   if run_second >= 0.9
     foreach node va vb tap0 tap15
-      let guess = v(xdut.xbody.$node)
+      let guess = v(xdut.xbody.$node)[0]
       alterparam guess_body_$node = $&guess
     end
     foreach node vcore vc
-      let guess = v(xdut.xbody.xcore.$node)
+      let guess = v(xdut.xbody.xcore.$node)[0]
       alterparam guess_xcore_$node = $&guess
     end
     foreach node base thresh top mid1 mid2 mid3 pgate mirror tail emit split1 split3
-      let guess = v(xdut.xbody.xstart.$node)
+      let guess = v(xdut.xbody.xstart.$node)[0]
       alterparam guess_xstart_$node = $&guess
     end
     foreach node out1 ng casc c1 c2 tail pbias
-      let guess = v(xdut.xbody.xamp.$node)
+      let guess = v(xdut.xbody.xamp.$node)[0]
       alterparam guess_xamp_$node = $&guess
     end
-    let guess = v(vbg)
+    let guess = v(vbg)[0]
     alterparam guess_top_vbg = $&guess
     alterparam chopphase=0
     reset
-    op
-    let first = v(vref)
-    let run_first = v(xdut.xbody.run) / v(vdd)
-    let second = op2.second
-    let run_second = op2.run_second
+    dc temp 25 $&corner $&step
+    let last = length(v(vref)) - 1
+    let first = v(vref)[last]
+    let run_first = v(xdut.xbody.run)[last] / v(vdd)[last]
+    let second = dc2.second
+    let run_second = dc2.run_second
   end
 end
 if run_second < 0.9
   if run_first >= 0.9
-    setplot op1
+    setplot dc1
     foreach node va vb tap0 tap15
-      let guess = v(xdut.xbody.$node)
+      let guess = v(xdut.xbody.$node)[0]
       alterparam guess_body_$node = $&guess
     end
     foreach node vcore vc
-      let guess = v(xdut.xbody.xcore.$node)
+      let guess = v(xdut.xbody.xcore.$node)[0]
       alterparam guess_xcore_$node = $&guess
     end
     foreach node base thresh top mid1 mid2 mid3 pgate mirror tail emit split1 split3
-      let guess = v(xdut.xbody.xstart.$node)
+      let guess = v(xdut.xbody.xstart.$node)[0]
       alterparam guess_xstart_$node = $&guess
     end
     foreach node out1 ng casc c1 c2 tail pbias
-      let guess = v(xdut.xbody.xamp.$node)
+      let guess = v(xdut.xbody.xamp.$node)[0]
       alterparam guess_xamp_$node = $&guess
     end
-    let guess = v(vbg)
+    let guess = v(vbg)[0]
     alterparam guess_top_vbg = $&guess
     alterparam chopphase=1
     reset
-    op
-    let second = v(vref)
-    let run_second = v(xdut.xbody.run) / v(vdd)
-    let first = op2.first
-    let run_first = op2.run_first
+    dc temp 25 $&corner $&step
+    let last = length(v(vref)) - 1
+    let second = v(vref)[last]
+    let run_second = v(xdut.xbody.run)[last] / v(vdd)[last]
+    let first = dc2.first
+    let run_first = dc2.run_first
   end
 end
 

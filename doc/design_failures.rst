@@ -101,6 +101,31 @@ Amplifier gain at fast_hot
   this attempt and its variants some operating points still fell back on ngspice's transient solution (tempco at
   tt and slow_cold and supply_step at slow_cold in one screen, line at slow_cold in another), and at fast_hot one
   frozen phase settled with RUN at 1.1 V. It was not taken, and the rows stay open at 77.1 dB.
+- Attempt 5, once every bench failed on the transient fallback: attempt 3's amplifier with its cascode gate set
+  by a long diode (M10, 1.9 um by 8 um, fed by M11 at 1.25 uA) in place of the diode over 200 kohm, so the bias
+  has one node fewer. The runs that screened it found two causes of the earlier losses, neither in the
+  amplifier. At every corner but tt the benches' first Newton solve failed, for the first cut too, because the
+  core had no guesses and the start-up circuit's and amplifier's guesses were fixed at tt values (TAIL 0.3 V off
+  hot, PBIAS and the latches at the corner's supply while the line and supply-step benches start at 2.7 V). Gmin
+  stepping then decided the state, and the start-up circuit has a metastable DC point (RUN 1.1 V, ARMED 1.7 V,
+  HOLD 3.2 V, DECIDE 0.4 V at fast_hot) that the first cut reaches as well: started there, it converges in 22
+  iterations. Attempt 3's cascode node steered gmin stepping into it in 4 of 6 perturbed runs of start_off at
+  fast_hot, the first cut in none, and the long diode in none of 12.
+- Fix of the guesses (``benches/nodeset.sp``): every analog guess follows the corner's temperature (set from
+  .temp by ``benches/corner_guess.sp``) and the supply that the bench starts at, and the core's nodes are guessed.
+  The nominal points then solve at the working state at tt, slow_cold, fast_hot, ss_hot and ff_cold, by plain
+  Newton at tt and fast_hot and by gmin stepping at 2.7 V. With mismatch, gmin stepping still ended two of 20
+  vout samples of attempt 5 at fast_hot (one of 20 of the first cut) on the metastable point. Such a phase is
+  solved again from the other phase's point (``benches/vout.sp``), and rows hold RUN high in every DC bench.
+- Result of attempt 5, ``stb``: 94.5 dB at tt, 96.3 dB at slow_cold, 87.4 dB at fast_hot, 83.6 dB at ss_hot and
+  96.4 dB at ff_cold, beta 0.136, so 1.2 V/(A beta) is 0.17, 0.14, 0.38, 0.58 and 0.13 mV, with 68 to 78 degrees
+  of margin in both phases. The chopped run at tt gave 0.24 mV against the DC average and 49.4 uA. Its mirror of
+  26 um by 4 um has a sixth of the first cut's area, so the per-phase offset is larger (up to 14 mV at VOUT in
+  the fast_hot samples), which chopping removes from the mean and the filter from the ripple.
+- Variants dropped on the way: attempt 3 with no amplifier guesses or OUT1 alone (fast_hot still half released);
+  a self-biased cascode with a resistor in each branch (91.5 dB at tt, 76.1 dB at ss_hot, and at fast_hot the
+  output cascode in triode with VBG at 1.162 V); a self-cascode mirror (69.2 to 70.6 dB at ss_hot for three
+  sizings); attempt 3 with a cascode bias two or four times stiffer, or a doubled M9 (landing still unreliable).
 
 Solver stops in mismatch samples
 --------------------------------

@@ -128,11 +128,11 @@ covers it. Design failures met on the way are in ``doc/design_failures.rst``.
      - The amplifier's DC gain was 77.4 dB at fast_hot and 73.9 dB at ss_hot, against 80 dB. The finite gain
        is not chopped.
      - medium
-     - Open after three recorded attempts. Attempt 2 (wells at VDD) broke the start-up at slow_cold, and attempt 3
-       (a cascoded chopped mirror, 83.2 dB at ss_hot) left operating points that fall back on the transient
-       solution. Both were withdrawn, and the first cut gives 77.1 dB at fast_hot.
-     - ``amp_gain_1`` and ``amp_gain_2`` at every corner, ``startup_clock_held`` and ``supply_step_*`` at
-       slow_cold, ``stb`` at the crossings (``doc/crossings.rst``).
+     - The fifth attempt: a cascoded chopped mirror whose cascode gate is a long diode, 87.4 dB at fast_hot and
+       83.6 dB at ss_hot. Attempts 3 and 4 were lost to guesses that held only at tt, which left gmin stepping
+       to decide the state (see case 30). The finite-gain error, 1.2 V/(A beta), is under 1 mV at every corner.
+     - ``amp_gain_1``, ``amp_gain_2`` and ``amp_gain_error`` at every corner, ``startup_clock_held`` and
+       ``supply_step_*``, ``stb`` at the crossings (``doc/crossings.rst``).
    * - 15
      - The core's flat point lay at 146 C at slow_cold, -17 C at fast_hot and -109 C and 208 C at the passive
        crossings, 40 ppm/C at the worst of them.
@@ -255,3 +255,13 @@ runs, documents and the README's commands were read against that run. The cases 
      - ``make main`` builds the tables, the drawn core and its extraction, and runs the chopped bench at tt. The
        README names it.
      - ``make main`` and ``make test`` on a fresh clone.
+   * - 30
+     - The start-up circuit has a metastable DC point with VBG held and RUN near 1.1 V. Gmin stepping from guesses
+       fixed at tt ends there at some corners and in some mismatch samples, and no row read RUN, so a vout sample
+       at fast_hot passed from that point.
+     - high
+     - The guesses follow the corner's temperature and supply and cover the core. Every DC bench prints RUN
+       at each point, and a vout phase that ends on the metastable point is solved again from the other
+       phase's point.
+     - ``dc_run_released``, ``dc_run_released_mismatch`` (60 samples), ``sweep_run_released``,
+       ``line_run_released``, ``op_zero_run_released``, ``start_released_run``; ``tests/test_measure.py``.
