@@ -1,6 +1,6 @@
 WISREF chopped transient into 10 pF from the frozen-phase average
 .param vdd=3.3
-.param vref0=1.2 vbg0=1.2
+.param vref0=1.2
 .param chopphase=0 chopping=0
 .include ../circuits/wisref.sp
 .include fixture.sp
@@ -12,13 +12,9 @@ VHOLD ckhold 0 {vdd * (1 - chopphase) * (1 - chopping)}
 
 .include nodeset.sp
 .include corner_guess.sp
-* VBG is held at its own phase-2 value, where the clock starts. With VREF alone held, the transient's
-* operating point turned singular and fell back at ff, 2.7 V, -40 C, and VBG held at the average drove the
-* first stage of a mismatched amplifier to its rail, which the filter then took periods to forget.
-.ic v(vref)={vref0} v(vbg)={vbg0}
+.ic v(vref)={vref0}
 
 .control
-save v(vref) vidd#branch
 op
 let first = v(vref)
 alterparam chopphase=1
@@ -28,10 +24,14 @@ let second = v(vref)
 let first = op1.first
 let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
+* The transient starts in phase 2, from guesses set to its frozen point. From the corner's guesses its
+* operating point, with VREF held at the average, fell back at ff, 2.7 V, -40 C and in mismatch samples.
+set point = ""
+.include guess_refresh.sp
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
-alterparam vbg0 = $&second
 reset
+save v(vref) vidd#branch
 tran 50n 60u
 wrdata chop.dat v(vref) i(vidd)
 .endc

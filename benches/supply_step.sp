@@ -1,7 +1,7 @@
 WISREF supply steps from 2.7 to 3.6 V and back while chopping
 .param vdd=3.3
 .param vlow=2.7 vhigh=3.6
-.param vref0=1.2 vbg0=1.2
+.param vref0=1.2
 .param chopphase=0 chopping=0
 .include ../circuits/wisref.sp
 .include fixture.sp
@@ -20,13 +20,9 @@ BCK ckdrive 0 V = v(vdd) * v(ckunit)
 .include nodeset.sp
 .param supply={vlow}
 .include corner_guess.sp
-* VBG is held at its own phase-2 value, where the clock starts. With VREF alone held, the transient's
-* operating point turned singular and fell back at ff, 2.7 V, -40 C, and VBG held at the average drove the
-* first stage of a mismatched amplifier to its rail, which the filter then took periods to forget.
-.ic v(vref)={vref0} v(vbg)={vbg0}
+.ic v(vref)={vref0}
 
 .control
-save v(vdd) v(vref) v(xdut.xbody.run)
 op
 let first = v(vref)
 alterparam chopphase=1
@@ -36,10 +32,14 @@ let second = v(vref)
 let first = op1.first
 let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
+* The transient starts in phase 2, from guesses set to its frozen point. From the corner's guesses its
+* operating point, with VREF held at the average, fell back at ff, 2.7 V, -40 C and in mismatch samples.
+set point = ""
+.include guess_refresh.sp
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
-alterparam vbg0 = $&second
 reset
+save v(vdd) v(vref) v(xdut.xbody.run)
 tran 50n 130u
 wrdata supply_step.dat v(vdd) v(vref) v(xdut.xbody.run)
 .endc

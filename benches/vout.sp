@@ -44,24 +44,8 @@ let run_first = dc1.run_first
 * from its own by millivolts, and both points are printed with their RUN.
 if run_first < 0.9
   if run_second >= 0.9
-    foreach node va vb tap0 tap15
-      let guess = v(xdut.xbody.$node)[0]
-      alterparam guess_body_$node = $&guess
-    end
-    foreach node vcore vc
-      let guess = v(xdut.xbody.xcore.$node)[0]
-      alterparam guess_xcore_$node = $&guess
-    end
-    foreach node base thresh top mid1 mid2 mid3 pgate mirror tail emit split1 split3
-      let guess = v(xdut.xbody.xstart.$node)[0]
-      alterparam guess_xstart_$node = $&guess
-    end
-    foreach node out1 ng casc c1 c2 tail pbias
-      let guess = v(xdut.xbody.xamp.$node)[0]
-      alterparam guess_xamp_$node = $&guess
-    end
-    let guess = v(vbg)[0]
-    alterparam guess_top_vbg = $&guess
+    set point = "[0]"
+    .include guess_refresh.sp
     alterparam chopphase=0
     reset
     dc temp 25 $&corner $&step
@@ -75,24 +59,8 @@ end
 if run_second < 0.9
   if run_first >= 0.9
     setplot dc1
-    foreach node va vb tap0 tap15
-      let guess = v(xdut.xbody.$node)[0]
-      alterparam guess_body_$node = $&guess
-    end
-    foreach node vcore vc
-      let guess = v(xdut.xbody.xcore.$node)[0]
-      alterparam guess_xcore_$node = $&guess
-    end
-    foreach node base thresh top mid1 mid2 mid3 pgate mirror tail emit split1 split3
-      let guess = v(xdut.xbody.xstart.$node)[0]
-      alterparam guess_xstart_$node = $&guess
-    end
-    foreach node out1 ng casc c1 c2 tail pbias
-      let guess = v(xdut.xbody.xamp.$node)[0]
-      alterparam guess_xamp_$node = $&guess
-    end
-    let guess = v(vbg)[0]
-    alterparam guess_top_vbg = $&guess
+    set point = "[0]"
+    .include guess_refresh.sp
     alterparam chopphase=1
     reset
     dc temp 25 $&corner $&step

@@ -284,12 +284,14 @@ Chopped run's starting point at ff_cold
 
 - Seen: at ff_cold the chopped transient's operating point, with VREF held at the frozen-phase average by
   ``.ic``, turned singular and fell back on the transient solution, though both frozen-phase points before it
-  solved. The run then did not settle in 60 us.
-- Cause: with VREF held and VBG free, the filter resistor carries the phase's offset, and at -40 C Newton lost
-  its way from there. In DC the filter carries no current, so VBG and VREF are equal.
-- Fix: ``chop`` and ``supply_step`` hold both VBG and VREF at the average. ff_cold then solved and settled
-  (1.2093 V, 0.243 mV of ripple, 0.30 mV from the DC average), and tt gave the figures it gave before
-  (1.2136 V, 0.223 mV, 0.18 mV).
+  solved. The run then did not settle in 60 us. Later, two mismatch samples at tt did the same.
+- Cause: the transient's operating point started from the corner's guesses, with VREF held away from VBG by half
+  the phase offset, and Newton lost its way from there.
+- Attempt: VBG held with VREF at the average. ff_cold then solved, but in 17 of 20 mismatch samples at tt the
+  held VBG drove the first stage of the mismatched amplifier to its rail, which the filter then took periods to
+  forget (the runs did not settle). VBG held at its own phase-2 value fell back in the samples.
+- Fix: ``chop`` and ``supply_step`` hold VREF alone, as before, and set every guess from the phase-2 point that
+  was just solved (``benches/guess_refresh.sp``) before the transient, which starts in phase 2.
 
 DC sweeps accepted short of the solution
 ----------------------------------------

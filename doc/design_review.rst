@@ -213,7 +213,8 @@ runs, documents and the README's commands were read against that run. The cases 
      - high
      - Every bench that reads ``op``, ``dc``, ``ac`` or ``noise`` runs a post that fails on the fallback's log
        line, and so does every block run of the model. ``op_zero`` starts the loop at zero at 25 C and follows it
-       over temperature, and ``chop`` and ``supply_step`` start VBG with VREF, so that ff_cold solves.
+       over temperature, and ``chop`` and ``supply_step`` start their transient from guesses set to the frozen
+       point just solved, so that ff_cold solves.
      - ``tests/test_measure.py`` and ``tests/test_model.py`` (a log that fell back and one that did not); every
        row of ``signoff/wisref.toml``; the crossings in ``doc/crossings.rst``.
    * - 24
