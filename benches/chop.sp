@@ -11,26 +11,26 @@ VCK ckdrive ckhold PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 VHOLD ckhold 0 {vdd * (1 - chopphase) * (1 - chopping)}
 
 .include nodeset.sp
-.include corner_guess.sp
+.param celsius=25
+.include dc_solver.sp
 .ic v(vref)={vref0}
 
 .control
-op
-let first = v(vref)
-alterparam chopphase=1
-reset
-op
-let second = v(vref)
-let first = op1.first
+* Both frozen phases solved at the corner's temperature from 25 C (phase_points.sp). The transient starts in
+* phase 2, from guesses set to that phase's solved point, with VREF alone held at the average. Solved directly
+* at the corner, the operating points needed gmin stepping, which ran for over 30 minutes at slow_cold.
+.include phase_points.sp
 let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
-* The transient starts in phase 2, from guesses set to its frozen point. From the corner's guesses its
-* operating point, with VREF held at the average, fell back at ff, 2.7 V, -40 C and in mismatch samples.
-set point = ""
+setplot $p2plot
+let last = length(v(vref)) - 1
+set point = "[$&last]"
 .include guess_refresh.sp
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
 reset
+* the transient at the sign-off's tolerance; the sweeps above solve at dc_solver.sp's
+option reltol=1e-4
 save v(vref) vidd#branch
 tran 50n 60u
 wrdata chop.dat v(vref) i(vidd)

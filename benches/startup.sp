@@ -9,7 +9,9 @@ VCK ckdrive 0 PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 
 .control
 save v(vdd) v(vref) v(xdut.xbody.run)
-tran 100n 320u uic
+* At most 50 ns a step: at fast_hot the start-up latch releases RUN while VDD is still at 1.7 V, and from the
+* 100 ns steps of the smooth ramp the solver stopped there with 'timestep too small'
+tran 100n 320u 0 50n uic
 wrdata startup.dat v(vdd) v(vref) v(xdut.xbody.run)
 .endc
 .end

@@ -18,27 +18,26 @@ VHOLD ckhold 0 {(1 - chopphase) * (1 - chopping)}
 BCK ckdrive 0 V = v(vdd) * v(ckunit)
 
 .include nodeset.sp
-.param supply={vlow}
-.include corner_guess.sp
+.param supply={vlow} celsius=25
+.include dc_solver.sp
 .ic v(vref)={vref0}
 
 .control
-op
-let first = v(vref)
-alterparam chopphase=1
-reset
-op
-let second = v(vref)
-let first = op1.first
+* Both frozen phases solved at the corner's temperature from 25 C (phase_points.sp). The transient starts in
+* phase 2, from guesses set to that phase's solved point, with VREF alone held at the average. Solved directly
+* at the corner, the operating points needed gmin stepping, which ran for over 30 minutes at slow_cold.
+.include phase_points.sp
 let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
-* The transient starts in phase 2, from guesses set to its frozen point. From the corner's guesses its
-* operating point, with VREF held at the average, fell back at ff, 2.7 V, -40 C and in mismatch samples.
-set point = ""
+setplot $p2plot
+let last = length(v(vref)) - 1
+set point = "[$&last]"
 .include guess_refresh.sp
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
 reset
+* the transient at the sign-off's tolerance; the sweeps above solve at dc_solver.sp's
+option reltol=1e-4
 save v(vdd) v(vref) v(xdut.xbody.run)
 tran 50n 130u
 wrdata supply_step.dat v(vdd) v(vref) v(xdut.xbody.run)

@@ -311,3 +311,26 @@ DC sweeps accepted short of the solution
   had read 120.7 C. The tap segments grew from 0.52 to 0.53 um, which tilts every corner by about -0.36 uV/K: the
   flat point is now 15.4, 123.8 and -39.2 C at tt, slow_cold and fast_hot, box 7.45, 21.5 and 15.5 ppm/C (core
   alone, extracted, at commit of this note's landing). The core was redrawn and is clean in DRC and LVS.
+
+Chopped run's operating point at slow_cold
+------------------------------------------
+
+- Seen: on a clean clone on another machine, ``chop`` at slow_cold had not finished after 30 minutes; here the
+  same run sat in dynamic gmin stepping on its first frozen-phase point for over five minutes before it was
+  stopped. The fifth attempt's amplifier adds the cascode nodes CASC, C1 and C2, and the guesses of
+  ``nodeset.sp`` for -40 C and 2.7 V, fitted to earlier points, no longer led Newton to the point.
+- Fix: ``chop`` and ``supply_step`` solve their frozen phases as ``vout`` does, at 25 C and followed by a DC
+  sweep to the corner's temperature (``benches/phase_points.sp``, which all three share), at the sweeps'
+  tolerance of ``dc_solver.sp``; the transient's guesses are then set from phase 2's last point, and the
+  transient runs at the sign-off's reltol. ``chop`` at slow_cold now takes about two minutes.
+
+Start-up at fast_hot stopped on a time step
+-------------------------------------------
+
+- Seen: ``startup`` at fast_hot stopped at 4.78 us with 'timestep too small' on a diode-connected bipolar of the
+  core, on the clean-clone run and here alike.
+- Cause: at fast_hot the start-up latch releases RUN while the 10 us ramp has brought VDD to only 1.7 V. The
+  ramp before it is smooth, so the step had grown to the 100 ns limit, and the solver met the latch's
+  regenerative flip from that step.
+- Fix: the start-up transient takes at most 50 ns a step. A tighter abstol (1e-12) carried the run as well, at
+  the same cost; a 20 ns limit cost 17 % more points. The circuit is unchanged.

@@ -266,3 +266,13 @@ runs, documents and the README's commands were read against that run. The cases 
        phase's point.
      - ``dc_run_released``, ``dc_run_released_mismatch`` (60 samples), ``sweep_run_released``,
        ``line_run_released``, ``op_zero_run_released``, ``start_released_run``; ``tests/test_measure.py``.
+   * - 31
+     - ``.ci/run`` on a clean clone on another machine at the fifth attempt's amplifier: ``chop`` at slow_cold
+       had not finished after 30 minutes, ``startup`` at fast_hot stopped with 'timestep too small', and the
+       planted fault ``zero_resistor_to_ground`` no longer applied to the amplifier's file.
+     - high
+     - ``chop`` and ``supply_step`` solve their frozen phases at 25 C and follow them to the corner's
+       temperature, as ``vout`` does, in one shared script (``benches/phase_points.sp``); the start-up transient
+       takes at most 50 ns a step; the fault's patch follows the amplifier.
+     - ``chop``, ``supply_step`` and ``startup`` at every corner, ``ripple_mismatch`` (20 samples), the fault
+       ``zero_resistor_to_ground``; records in ``doc/design_failures.rst``.
