@@ -22,6 +22,7 @@ SECOND_DC = "reltol=1e-5"
 # A move beyond these is a fragile point: 10 uV at VOUT, 0.1 dB, 0.1 degree
 TOLERANCE = {
     "V": 10e-6,
+    "mV": 10e-3,
     "mV/V": 10e-3 / 0.9,
     "ppm/C": 10e-6 / 1.2 / 165 * 1e6,
     "dB": 0.1,

@@ -43,6 +43,14 @@ def test_missing_or_garbled_values_fail(tmp_path):
         solver_check.read_values(tmp_path / "empty.csv")
 
 
+def test_a_figure_in_mv_is_held_to_10_uv():
+    rows = by_key(solver_check.moves({("amp_gain_error", "tt"): (0.170, "mV"), ("amp_gain_error", "fast_hot"): (0.380, "mV")},
+                                     {("amp_gain_error", "tt"): (0.175, "mV"), ("amp_gain_error", "fast_hot"): (0.400, "mV")}))
+    assert not rows[("amp_gain_error", "tt")]["fragile"]
+    assert rows[("amp_gain_error", "fast_hot")]["fragile"]
+    assert rows[("amp_gain_error", "fast_hot")]["move"] == pytest.approx(0.020, rel=1e-6)
+
+
 def test_a_unit_without_a_tolerance_is_refused():
     with pytest.raises(MeasureError):
         solver_check.moves({("start", "tt"): (0.4, "uA")}, {("start", "tt"): (0.5, "uA")})
