@@ -23,6 +23,7 @@ SECOND_DC = "reltol=1e-5"
 TOLERANCE = {
     "V": 10e-6,
     "mV": 10e-3,
+    "": 1e-3,    # RUN over VDD: a share that moves by 0.1 % is fragile
     "mV/V": 10e-3 / 0.9,
     "ppm/C": 10e-6 / 1.2 / 165 * 1e6,
     "dB": 0.1,
@@ -129,8 +130,12 @@ def document(rows, run_name):
         f"The DC benches ({', '.join(BENCHES)}) ran at {', '.join(CORNERS)} with the sign-off solver settings",
         f"(``{SIGN_OFF}``, with the sweeps' own ``{sign_off_dc()}`` from ``{DC_TOLERANCE}``) and again with",
         f"``{SECOND}`` and ``{SECOND_DC}`` for the sweeps, both with method=gear, abstol=1e-11 and chgtol=1e-16.",
-        f"Run: {run_name}. A figure that moved by more than 10 uV at VOUT (or 0.1 dB, 0.1 degree, 0.1 C) is a fragile",
-        "point, and so is one that either run did not measure.",
+        f"Run: {run_name}. A figure that moved by more than 10 uV at VOUT (or 0.1 dB, 0.1 degree, 0.1 C, and 0.1 % for",
+        "RUN over VDD) is a fragile point, and so is one that either run did not measure.",
+        "",
+        "A second set with fixed gmin and source ladders (gminsteps and srcsteps other than 1) was tried first, in an",
+        "earlier trial: ngspice then fell back on its transient operating point even in core_tc, which the sign-off",
+        "set solves, so that set could not give figures to compare, and the second set changes the tolerances only.",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -164,11 +169,17 @@ def main(argv=None):
     parser.add_argument("--doc", type=Path, default=ROOT / "doc" / "solver_check.rst")
     parser.add_argument("--run", required=True, help="name of the run, such as the commit it was made at")
     parser.add_argument("--jobs", type=int, default=4, help="simulations at once")
+    parser.add_argument("--reuse", action="store_true", help="compare the values that both runs left in --work")
     args = parser.parse_args(argv)
     try:
-        first = run(SIGN_OFF, args.work / "sign_off", args.jobs)
-        copy = project_copy(args.work / "second_project", SECOND_DC)
-        rows = moves(first, run(SECOND, args.work / "second", args.jobs, copy))
+        if args.reuse:
+            first = read_values(args.work / "sign_off" / "spec" / "values.csv")
+            second = read_values(args.work / "second" / "spec" / "values.csv")
+        else:
+            first = run(SIGN_OFF, args.work / "sign_off", args.jobs)
+            copy = project_copy(args.work / "second_project", SECOND_DC)
+            second = run(SECOND, args.work / "second", args.jobs, copy)
+        rows = moves(first, second)
     except MeasureError as error:
         print(f"solver check: {error}", file=sys.stderr)
         return 1

@@ -51,6 +51,13 @@ def test_a_figure_in_mv_is_held_to_10_uv():
     assert rows[("amp_gain_error", "fast_hot")]["move"] == pytest.approx(0.020, rel=1e-6)
 
 
+def test_a_run_share_that_moves_by_more_than_a_tenth_of_a_percent_is_fragile():
+    rows = by_key(solver_check.moves({("dc_run_released", "tt"): (1.0, ""), ("dc_run_released", "ss_hot"): (0.3, "")},
+                                     {("dc_run_released", "tt"): (0.9999998, ""), ("dc_run_released", "ss_hot"): (1.0, "")}))
+    assert not rows[("dc_run_released", "tt")]["fragile"]
+    assert rows[("dc_run_released", "ss_hot")]["fragile"]
+
+
 def test_a_unit_without_a_tolerance_is_refused():
     with pytest.raises(MeasureError):
         solver_check.moves({("start", "tt"): (0.4, "uA")}, {("start", "tt"): (0.5, "uA")})
