@@ -15,33 +15,52 @@ IINJ 0 vbg DC 0 AC 0
 CLOAD vref 0 10p
 
 .include nodeset.sp
-.include corner_guess.sp
+.param celsius=25
 
 .control
-save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
+* Each phase is solved at the corner's temperature from 25 C (phase_points.sp), and its AC runs start from
+* guesses set to that point. Solved directly at ff, 2.7 V, -40 C, the operating point fell back on ngspice's
+* transient one.
+.include phase_points.sp
 
 * PHASE 1
+setplot $p1plot
+let last = length(v(vref)) - 1
+set point = "[$&last]"
+.include guess_refresh.sp
+alterparam chopphase=0
+reset
+save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
 ac dec 20 0.1 100meg
+set a1 = $curplot
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 0.1 100meg
+set a2 = $curplot
 
 * PHASE 2
+setplot $p2plot
+let last = length(v(vref)) - 1
+set point = "[$&last]"
+.include guess_refresh.sp
 alterparam chopphase=1
 reset
 save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
 ac dec 20 0.1 100meg
+set a3 = $curplot
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 20 0.1 100meg
+set a4 = $curplot
 
 * INJECTION RATIOS
-let voltage1 = -ac1.vbga / ac1.vbg
-let current1 = ac2.vinj#branch / (1 - ac2.vinj#branch)
-let beta1 = (ac1.xdut.xbody.va - ac1.xdut.xbody.vb) / ac1.vbg
-let voltage2 = -ac3.vbga / ac3.vbg
-let current2 = ac4.vinj#branch / (1 - ac4.vinj#branch)
-let beta2 = (ac3.xdut.xbody.va - ac3.xdut.xbody.vb) / ac3.vbg
+* The AC plots are named by the $curplot of each run, since the sweeps before them share the plots' count
+let voltage1 = -{$a1}.vbga / {$a1}.vbg
+let current1 = {$a2}.vinj#branch / (1 - {$a2}.vinj#branch)
+let beta1 = ({$a1}.xdut.xbody.va - {$a1}.xdut.xbody.vb) / {$a1}.vbg
+let voltage2 = -{$a3}.vbga / {$a3}.vbg
+let current2 = {$a4}.vinj#branch / (1 - {$a4}.vinj#branch)
+let beta2 = ({$a3}.xdut.xbody.va - {$a3}.xdut.xbody.vb) / {$a3}.vbg
 let v1re = real(voltage1)
 let v1im = imag(voltage1)
 let c1re = real(current1)

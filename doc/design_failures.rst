@@ -334,3 +334,18 @@ Start-up at fast_hot stopped on a time step
   regenerative flip from that step.
 - Fix: the start-up transient takes at most 50 ns a step. A tighter abstol (1e-12) carried the run as well, at
   the same cost; a 20 ns limit cost 17 % more points. The circuit is unchanged.
+
+Line and loop-gain points at ff_cold
+------------------------------------
+
+- Seen: at the ff_cold crossing (ff, bcs, 2.7 V, -40 C), once ``op_zero`` and ``chop`` solved there, ``stb``'s
+  operating point fell back on ngspice's transient one (its post refused the figures), and ``line``'s first
+  supply point failed outright after the fallback.
+- Attempts: ``line`` solved each phase at 25 C and followed it to -40 C by a temperature sweep, then ran its
+  supply sweep from guesses set to the last point, after a reset and then without one; its first point fell
+  back both times, because a new DC analysis starts its operating point afresh.
+- Fix: ``stb`` solves both phases with ``phase_points.sp`` and starts its AC runs from guesses set to each
+  phase's point, which converges at the sign-off tolerance. ``line`` runs one nested sweep a phase, the supply
+  inside the temperature from 25 C to the corner's in steps of 15 C or less, and takes the corner's ten points,
+  so that every point starts from a solved neighbour. Both then solved at every corner and crossing, with the
+  same figures as before within 10 nV/V and 0.001 dB (about 65 s of CPU a corner for ``line``, from 43 s).

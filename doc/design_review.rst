@@ -273,6 +273,7 @@ runs, documents and the README's commands were read against that run. The cases 
      - high
      - ``chop`` and ``supply_step`` solve their frozen phases at 25 C and follow them to the corner's
        temperature, as ``vout`` does, in one shared script (``benches/phase_points.sp``); the start-up transient
-       takes at most 50 ns a step; the fault's patch follows the amplifier.
-     - ``chop``, ``supply_step`` and ``startup`` at every corner, ``ripple_mismatch`` (20 samples), the fault
-       ``zero_resistor_to_ground``; records in ``doc/design_failures.rst``.
+       takes at most 50 ns a step; the fault's patch follows the amplifier. ``stb`` starts from the phases'
+       solved points and ``line`` runs a nested sweep from 25 C, so that both solve at ff_cold.
+     - ``chop``, ``supply_step``, ``startup``, ``stb`` and ``line`` at every corner, ``ripple_mismatch`` (20
+       samples), the fault ``zero_resistor_to_ground``, ``make crossings``; records in ``doc/design_failures.rst``.
