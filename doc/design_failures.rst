@@ -349,3 +349,15 @@ Line and loop-gain points at ff_cold
   inside the temperature from 25 C to the corner's in steps of 15 C or less, and takes the corner's ten points,
   so that every point starts from a solved neighbour. Both then solved at every corner and crossing, with the
   same figures as before within 10 nV/V and 0.001 dB (about 65 s of CPU a corner for ``line``, from 43 s).
+
+Model's amplifier step at ff_cold
+---------------------------------
+
+- Seen: the model bench at the ff_cold crossing stopped, because the amplifier block run reached two operating
+  points only through ngspice's transient fallback (the post refuses such a log). They were the points with the
+  output moved by 10 mV, solved directly at -40 C from the guesses.
+- Fix: the step point is the last point of a DC sweep from 25 C to the corner's temperature, as the block run's
+  other sweeps are. The model bench then solved at ff_cold (0.150 mV against the transistors). At tt the model's
+  printed amplifier gain moved from 95.2 and 95.4 dB to 96.4 and 96.6 dB: the 10 mV step moves the input by
+  about 0.16 uV, near the run's solve tolerance (reltol=1e-7 on 1.2 V), so that figure carries about a decibel of
+  solver path. The loop gain of record is ``stb``'s AC figure; the model's VOUT error did not move.

@@ -1,6 +1,7 @@
 """Block runs of the model: decks, ngspice and their data, and the core's counts read from the netlist."""
 
 import os
+import math
 import re
 import subprocess
 import sys
@@ -299,9 +300,14 @@ save va vb vbga
 
 
 def step_lines(phase, step, celsius):
-    """An operating point at the corner's temperature with the output moved by `step`, for the gain."""
-    return (f"alterparam offset={step}\nalterparam celsius={celsius}\nreset\noption temp={celsius}\nop\n"
-            f"let {phase}_step_error = v(va) - v(vb)\nlet {phase}_step_output = v(vbga)\n"
+    """The output moved by `step` at the corner's temperature, for the gain. A DC sweep from 25 C ends at the
+    corner's temperature, so the point is reached by continuation as the sweeps' are: an operating point solved
+    there directly fell back on ngspice's transient one at ff, 2.7 V, -40 C."""
+    span = celsius - 25
+    count = max(1, math.ceil(abs(span) / 5))
+    increment = span / count if span else 1
+    return (f"alterparam offset={step}\nreset\ndc temp 25 {celsius:g} {increment:g}\nlet last = length(v(vbga)) - 1\n"
+            f"let {phase}_step_error = v(va)[last] - v(vb)[last]\nlet {phase}_step_output = v(vbga)[last]\n"
             f"print {phase}_step_error {phase}_step_output\n")
 
 
