@@ -59,7 +59,7 @@ mismatch-split:
 
 # Outside CI: each block's shortest benches at the crossings that the corners leave out, recorded in doc/crossings.rst
 CROSSINGS := ss_hot,ff_cold,tt_wcs_passives,tt_bcs_passives
-CROSSING_BENCHES := core_tc vout tempco line stb op_zero start_off chop startup_hold supply_step
+CROSSING_BENCHES := core_tc vout tempco line stb op_zero start_off chop startup_hold supply_step model
 
 crossings: tables layout
 	mkdir -p build/crossings

@@ -6,9 +6,10 @@ the cases that those corners leave out. We ran the shortest benches of every blo
 ``make crossings`` (``crossings/wisref.toml``, which adds four corners to ``signoff/wisref.toml``), on the extracted
 core and the schematics of the other blocks, on 2026-12-26: ``core_tc``, ``vout``, ``tempco``, ``op_zero``,
 ``start_off``, ``chop``, ``startup_hold`` and ``supply_step`` at commit 37f785b (about 50 minutes of wall time beside
-other runs), and ``line`` and ``stb`` again at commit ff8a4b3, after their operating points at ff_cold were mended
-(in the first run ``stb`` refused its fallback point there and ``line`` failed; see the design failures). The
-decks of the first eight did not change between the two commits. Every figure of these runs is below, misses too.
+other runs), ``line`` and ``stb`` again at commit ff8a4b3, after their operating points at ff_cold were mended
+(in the first run ``stb`` refused its fallback point there and ``line`` failed; see the design failures), and the
+model bench at commit 44bd19e, after its amplifier run was mended the same way. The decks of the first eight did
+not change between these commits. Every figure of these runs is below, misses too.
 
 .. list-table::
    :header-rows: 1
@@ -165,6 +166,12 @@ Figures
      - 0.989
      - 0.989
      - at least 0.9: met
+   * - ``model`` against the transistors, -40 to 125 C (mV)
+     - 0.150
+     - 0.150
+     - 0.208
+     - 0.149
+     - at most 1.5: met
    * - ``supply_step`` final VREF (V)
      - 1.2214
      - 1.2095
