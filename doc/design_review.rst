@@ -274,6 +274,8 @@ runs, documents and the README's commands were read against that run. The cases 
      - ``chop`` and ``supply_step`` solve their frozen phases at 25 C and follow them to the corner's
        temperature, as ``vout`` does, in one shared script (``benches/phase_points.sp``); the start-up transient
        takes at most 50 ns a step; the fault's patch follows the amplifier. ``stb`` starts from the phases'
-       solved points and ``line`` runs a nested sweep from 25 C, so that both solve at ff_cold.
+       solved points and ``line`` runs a nested sweep from 25 C, so that both solve at ff_cold; the model's
+       amplifier run reaches its step point by a sweep from 25 C for the same reason.
      - ``chop``, ``supply_step``, ``startup``, ``stb`` and ``line`` at every corner, ``ripple_mismatch`` (20
-       samples), the fault ``zero_resistor_to_ground``, ``make crossings``; records in ``doc/design_failures.rst``.
+       samples), the fault ``zero_resistor_to_ground``, ``make crossings`` (which runs ``model`` too); records in
+       ``doc/design_failures.rst``.
