@@ -38,72 +38,90 @@ datasheet is `doc/datasheet.md`.
 
 ## Results
 
-All figures below come from `.ci/run` on clean clones beside a copy of the shared folder, with an empty HOME
-(fixed seeds, 2026-12-25, exit 0 both times): first at commit f5bfc11, which made the datasheet, and then at commit
-93473cf, which moved the control logic's chopped run (664 to 708 s) to the front of the own rows so that it overlaps
-the other benches. Every figure and plot of the second run equals the first (the datasheet generated from it is the
-same). The second run took 1724 s of wall time on 8 cores, which one or two simulations outside CI shared (the first,
-with that run last, 2110 s). `signoff run signoff/wisref.toml` ended SIGNOFF OPEN (every failing item is on the
-pending list) and `signoff run signoff/wisref_core.toml` SIGNOFF PASS. In `signoff/wisref.toml` the core is
-simulated from its extracted layout and the other blocks from their schematics, so "extracted core" below means
-exactly that. The worst value over the corners tt, slow_cold and fast_hot is given, with the corner where it occurs;
-the mismatch rows use 20 fixed seeds.
+**Untrimmed accuracy: ±20.3 mV, ±1.67 % of the nominal 1.2136 V** (tt, 27 C, 3.3 V), over the three corners, -40 to
+125 C and 2.7 to 3.6 V. It is the largest deviation from the nominal, +8.48 mV (slow_cold, 125 C, 3.6 V, from the
+corner's temperature and supply sweeps), plus three sigma of VOUT at that temperature end, 11.77 mV (the row
+`vout_sigma_ends`, 20 mismatch samples at fast_hot, 125 C), both on the extracted core in the release run below. The
+model's own spread at tt gives three sigma of 9.99 mV from its resistor and bipolar terms. The datasheet
+(`doc/datasheet.md`) gives the parts of this figure first.
+
+All figures below come from the release run: `signoff run signoff/wisref.toml --release` and
+`signoff run signoff/wisref_core.toml --release` on a clean clone of commit ff8a4b3 beside a copy of the shared
+folder, with an empty HOME (fixed seeds, 2026-12-26). **Both ended SIGNOFF PASS**, with every row of the
+specification and every own row met and every planted fault caught (49 of 49 rows and 3 of 3 faults in
+`signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`). The two runs took
+1791 s of wall time on 8 cores (a short model run outside them shared the cores for its first 2 minutes). The
+commits after ff8a4b3 changed the documents, the crossings' record and the model's amplifier run, whose step point
+is now reached by a sweep so that the model also solves at the ff_cold crossing (see `doc/design_failures.rst`);
+`.ci/run` runs every row again at the last commit.
+
+In `signoff/wisref.toml` the core is simulated from its extracted layout and the other blocks from their
+schematics, so "extracted core" below means exactly that. The worst value over the corners tt, slow_cold and
+fast_hot is given, with the corner where it occurs; the mismatch rows use 20 fixed seeds. No figure comes from an
+operating point that ngspice reached by its transient fallback: every post and the model's block runs fail on such
+a log.
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| VOUT, frozen phases averaged | 1.14 to 1.26 V | 1.2073 to 1.2180 V (1.2138 at tt) | fast_hot, slow_cold | extracted core |
-| box temperature coefficient, -40 to 125 C | at most 60 ppm/C | 20.47 ppm/C (7.65 at tt) | slow_cold | extracted core |
-| sigma of VOUT, 20 mismatch samples at 27 C | at most 5 mV | 3.54 mV | tt | extracted core |
-| line regulation, 2.7 to 3.6 V | at most 3 mV/V | 0.2155 mV/V | fast_hot | extracted core |
-| chop ripple at VREF | at most 3 mV | 0.231 mV | slow_cold | extracted core |
-| chop ripple, 20 mismatch samples | at most 3 mV | 0.835 mV | tt, sample 15 | extracted core |
-| start-up to 1% after a 10 us ramp, chopping | at most 300 us | 111.8 us | slow_cold | extracted core |
-| supply current at 3.3 V, 27 C | at most 60 uA | 48.1 uA | tt | extracted core |
-| phase margin, phase 1 and phase 2 | at least 55 deg | 69.0 deg (69.7 at tt) | fast_hot | extracted core |
-| chopped mean VREF at tt | 1.14 to 1.26 V | 1.2136 V | tt | extracted core |
-| chopped mean VREF at every corner | 1.14 to 1.26 V | 1.2072 to 1.2177 V | fast_hot, slow_cold | extracted core |
-| chopped mean against the DC average | at most 2 mV | 0.326 mV | slow_cold | extracted core |
-| model against transistors, -40 to 125 C | at most 1.5 mV | 0.226 mV | tt | model against extracted core |
+| VOUT, frozen phases averaged | 1.14 to 1.26 V | 1.2071 to 1.2179 V (1.2136 at tt) | fast_hot, slow_cold | extracted core |
+| box temperature coefficient, -40 to 125 C | at most 60 ppm/C | 20.73 ppm/C (7.66 at tt) | slow_cold | extracted core |
+| sigma of VOUT, 20 mismatch samples at 27 C | at most 5 mV | 2.94 mV | tt | extracted core |
+| line regulation, 2.7 to 3.6 V | at most 3 mV/V | 0.0338 mV/V | tt | extracted core |
+| chop ripple at VREF | at most 3 mV | 0.240 mV | slow_cold | extracted core |
+| chop ripple, 20 mismatch samples | at most 3 mV | 1.583 mV | tt, sample 6 | extracted core |
+| start-up to 1% after a 10 us ramp, chopping | at most 300 us | 111.7 us | slow_cold | extracted core |
+| supply current at 3.3 V, 27 C | at most 60 uA | 49.4 uA | tt | extracted core |
+| phase margin, phase 1 and phase 2 | at least 55 deg | 70.1 deg (70.7 at tt) | fast_hot | extracted core |
+| chopped mean VREF at tt | 1.14 to 1.26 V | 1.2134 V | tt | extracted core |
+| chopped mean VREF at every corner | 1.14 to 1.26 V | 1.2069 to 1.2176 V | fast_hot, slow_cold | extracted core |
+| chopped mean against the DC average | at most 2 mV | 0.334 mV | slow_cold | extracted core |
+| model against transistors, -40 to 125 C | at most 1.5 mV | 0.179 mV | tt | model against extracted core |
 | control logic testbench | 0 failures | 0 | RTL | Icarus |
 | control logic reset test | 0 unknown outputs | 0 | RTL | Icarus |
 | control logic setup slack, 5% derate | at least 0 ns | 88.48 ns | slow and fast Liberty | routed layout (stock flow) |
 | control logic hold slack, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed layout (stock flow) |
 | control logic routing DRC and antenna violations | 0 | 0 | | routed layout (stock flow) |
-| temperature coefficient at tt (stretch) | at most 30 ppm/C | 7.65 ppm/C | tt | extracted core |
-| output noise at 1 kHz, thermal floor (estimate, stretch) | at most 400 nV/rtHz | 386.7 nV/rtHz (332.2 at tt) | fast_hot | extracted core |
+| temperature coefficient at tt (stretch) | at most 30 ppm/C | 7.66 ppm/C | tt | extracted core |
+| output noise at 1 kHz, thermal floor (estimate, stretch) | at most 400 nV/rtHz | 403.1 nV/rtHz (344.5 at tt), missed | fast_hot | extracted core |
 
 The specification sets `vout_sigma` on the schematic; its samples ran on the same netlists as the other rows, and the
 extracted core differs from its schematic by capacitance only, which no DC point sees. The supply current follows the
-supply and the rppd corner, because the amplifier's bias is taken from VDD through an rppd resistor: 32.1 uA at
-slow_cold, 48.1 uA at tt and 61.2 uA at fast_hot (the row is set at tt only).
+supply and the rppd corner, because the amplifier's bias is taken from VDD through an rppd resistor: 32.9 uA at
+slow_cold, 49.4 uA at tt and 62.9 uA at fast_hot (the row is set at tt only). The noise row is a stretch row, which
+gates nothing; the fifth attempt's cascoded amplifier raised the floor at fast_hot from 386.7 to 403.1 nV/rtHz.
 
 The project's own rows, from the design reviews:
 
 | row | limit | worst figure | where | source |
 |---|---|---|---|---|
-| flat point of the core alone | -40 to 125 C | -36.2 to 120.7 C (16.6 at tt) | fast_hot, slow_cold | extracted core |
-| VCORE at the flat point | 0.85 to 1.0 V | 0.913 to 0.958 V | slow_cold, fast_hot | extracted core |
-| start-up with CLK held low and held high | at most 300 us | 112.0 us | slow_cold | extracted core |
-| the same, 20 mismatch samples at slow_cold | at most 300 us | 112.2 us (111.9 to 112.2) | slow_cold, sample 3 | extracted core |
-| final VREF and RUN of the chopped start-up | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2071 to 1.2175 V, RUN 0.9999 | every corner | extracted core |
-| final VREF and RUN of the held-clock start-ups | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2073 to 1.2180 V, RUN 1.0 | every corner | extracted core |
-| the same, 20 mismatch samples at slow_cold | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2094 to 1.2254 V, RUN 1.0 | slow_cold | extracted core |
+| sigma of VOUT at the temperature ends, 20 samples | at most 5 mV | 3.92 mV (2.28 at slow_cold, -40 C) | fast_hot, 125 C | extracted core |
+| amplifier DC gain, each phase | at least 80 dB | 87.4 dB (94.5 at tt, 96.3 at slow_cold) | fast_hot | extracted core |
+| finite-gain error at VOUT, 1.2 V/(A beta) | at most 1 mV | 0.377 mV (beta 0.136) | fast_hot | extracted core |
+| flat point of the core alone | -40 to 125 C | -39.2 to 123.8 C (15.4 at tt) | fast_hot, slow_cold | extracted core |
+| VCORE at the flat point | 0.85 to 1.0 V | 0.912 to 0.959 V | slow_cold, fast_hot | extracted core |
+| RUN over VDD at every DC point (frozen phases, sweeps of temperature and supply, from zero) | at least 0.9 | 1.0 | every corner, 60 samples | extracted core |
+| start-up with CLK held low and held high | at most 300 us | 112.1 us | slow_cold | extracted core |
+| the same, 20 mismatch samples at slow_cold | at most 300 us | 116.0 us (111.9 to 116.0) | slow_cold, sample 6 | extracted core |
+| final VREF and RUN of the chopped start-up | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2068 to 1.2175 V, RUN 0.9999 | every corner | extracted core |
+| final VREF and RUN of the held-clock start-ups | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2071 to 1.2179 V, RUN 1.0 | every corner | extracted core |
+| the same, 20 mismatch samples at slow_cold | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2037 to 1.2318 V, RUN 1.0 | slow_cold | extracted core |
 | supply steps 2.7 to 3.6 V and back (10 ns, 100 ns, 1 us), lowest RUN | at least 0.9 of VDD | 0.988 | slow_cold | extracted core |
-| supply steps, largest VREF move | at most 3 mV | 2.70 mV (1.85 to 2.70) | slow_cold | extracted core |
-| supply steps, final VREF | 1.14 to 1.26 V | 1.2071 to 1.2178 V | fast_hot, slow_cold | extracted core |
-| operating point from VBG = 0 | 1.14 to 1.26 V | 1.2073 to 1.2180 V | fast_hot, slow_cold | extracted core |
-| start-up circuit current after release | at most 1 uA | 0.734 uA | fast_hot | extracted core |
-| current between the start-up circuit and VBG | at most 10 nA | 5.6e-8 nA | slow_cold | extracted core |
-| amplifier DC gain, each phase | at least 80 dB | 77.1 dB (82.6 at tt, 83.0 at slow_cold), open | fast_hot | extracted core |
-| the control logic RTL chopping the reference in d_cosim, mean VREF | 1.14 to 1.26 V | 1.2135 V | tt | extracted core and RTL |
+| supply steps, largest VREF move | at most 3 mV | 2.67 mV (1.71 to 2.67) | slow_cold | extracted core |
+| supply steps, final VREF | 1.14 to 1.26 V | 1.2068 to 1.2177 V | fast_hot, slow_cold | extracted core |
+| operating point from VBG = 0 | 1.14 to 1.26 V | 1.2071 to 1.2179 V | fast_hot, slow_cold | extracted core |
+| start-up circuit current after release, with RUN over VDD | at most 1 uA, RUN at least 0.9 | 0.734 uA, RUN 1.0 | fast_hot | extracted core |
+| current between the start-up circuit and VBG | at most 10 nA | 2.7e-11 nA | fast_hot | extracted core |
+| the control logic RTL chopping the reference in d_cosim, mean VREF | 1.14 to 1.26 V | 1.2133 V | tt | extracted core and RTL |
 | the same run, ready over VDD at its end (320 us after reset) | at least 0.9 | 1.0 | tt | extracted core and RTL |
-| model against transistors at every corner (stretch) | at most 1.5 mV | 0.287 mV (0.196 at slow_cold) | fast_hot | model against extracted core |
+| model against transistors at every corner (stretch) | at most 1.5 mV | 0.240 mV (0.150 at slow_cold) | fast_hot | model against extracted core |
 
-The amplifier's gain rows stay open after three recorded attempts (see `doc/design_failures.rst`), so
-`signoff run signoff/wisref.toml --release` in the clone of 93473cf ended SIGNOFF FAIL on those two rows alone
-(39 of 41 rows met, every fault caught). The crossings that
-the corners leave out are recorded in `doc/crossings.rst`, and the mismatch spread split by device group in
-`doc/mismatch_split.rst`. Every open row and every part not built yet is listed with its reason in `signoff/pending`.
+The amplifier's gain rows are met by the fifth attempt, a cascoded chopped mirror whose cascode gate sits on a long
+diode (see `doc/design_failures.rst`); at the ss_hot crossing it gives 83.6 dB. The crossings that the corners leave
+out are recorded in `doc/crossings.rst` (every operating point there is solved; the core's flat point at the passive
+crossings stays on the pending list), the mismatch spread split by device group in `doc/mismatch_split.rst`, and
+`make solver-check`, which reruns the DC benches with a second set of solver tolerances, in `doc/solver_check.rst`
+(no figure of 48 moved past its tolerance). Every open item and every part not built yet is listed with its reason
+in `signoff/pending`.
 
 ## The drawn core
 
@@ -114,14 +132,14 @@ Q1's 32 units spread through Q2's 256 in common centroid, one orientation, insid
 rppd units of R2A, R2B, R3, R4 and R5 interleaved in two rows with a dummy at each end, the 15 tap segments in a
 third row, a ptap ring and port labels on metal. `layout/extraction.py` turns Magic's extraction into the netlist that
 every bench simulates (selft=0 as in the schematic, shorted dummies left out, each rppd's floating body joined to VSS).
-Figures of `signoff run signoff/wisref_core.toml` in the same run, SIGNOFF PASS:
+Figures of `signoff run signoff/wisref_core.toml --release` in the release run, SIGNOFF PASS:
 
 | item | figure | source |
 |---|---|---|
 | size | 146.4 um by 220.3 um, 32258 um2 | layout |
 | DRC, kit deck | no violation | layout |
 | LVS against `circuits/wisref_core.sp` | match | layout |
-| box coefficient of the core alone with the bench servo, -40 to 125 C | 21.5 ppm/C at slow_cold (7.54 at tt, 15.5 at fast_hot), at most 60 | extracted core |
+| box coefficient of the core alone with the bench servo, -40 to 125 C | 21.5 ppm/C at slow_cold (7.45 at tt, 15.5 at fast_hot), at most 60 | extracted core |
 | LU.b, largest distance from N+ outside a well to a substrate tie | 2.1 um, 17.9 um under the 20 um rule | layout, `layout/rule_margins.py` |
 | space beside wide metal, least margin over M1 to M5 and TopMetal2 | 0.055 um (M1.e; M2.e 0.36 um, M3.e 2.26 um; no wide line on M4, M5 or TopMetal2) | layout, `layout/rule_margins.py` |
 | wiring capacitance kept in the simulated extraction | 1148 fF of Magic's 1433 fF | extracted core |
@@ -131,10 +149,10 @@ Figures of `signoff run signoff/wisref_core.toml` in the same run, SIGNOFF PASS:
 `model/` fits one npn13G2 unit at the current densities of Q1 and Q2, the rppd unit and tap segment, the amplifier
 in each frozen phase, the core alone and the filter at the corner given, and solves the core's equations over
 -40 to 125 C (see `doc/model.rst`). The bench `model` compares it with a sweep of the whole reference at the same
-corner: 0.226 mV at tt, 0.196 mV at slow_cold and 0.287 mV at fast_hot in both runs. It also prints the
-mismatch spread (3.33 mV at tt, 1.04 mV of it from the resistors), the ripple and duty-cycle residual of one sigma
-of amplifier offset (0.31 mV and 49 uV per percent at tt) and the noise (411 nV/rtHz at 1 kHz against 421 from
-.noise). `make model-records` renews the records in `model/records/` (VOUT at every trim code and temperature,
+corner: 0.179 mV at tt, 0.150 mV at slow_cold and 0.240 mV at fast_hot in the release run. It also prints the
+mismatch spread (3.33 mV at tt, 1.03 mV of it from the resistors), the ripple and duty-cycle residual of one sigma
+of amplifier offset (0.71 mV and 112 uV per percent at tt) and the noise (641 nV/rtHz at 1 kHz against 644 from
+.noise, flicker included). `make model-records` renews the records in `model/records/` (VOUT at every trim code and temperature,
 ripple over duty cycle and clock frequency, yield against sigma), which name their run.
 
 ## Control logic
@@ -157,7 +175,7 @@ whole reference from reset until after `ready`.
 
 ## Planted faults
 
-All four are caught in both runs.
+All four are caught in the release run.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -168,30 +186,32 @@ All four are caught in both runs.
 
 ## Bench CPU time
 
-Each ngspice run is one thread. The CPU time of every run in the CI run at 93473cf was read from /proc every 2 s
-while it ran and summed over the corners and samples (runs shorter than 2 s can be missed, as one vout sample was).
-For the command benches it is the CPU time of their simulations; the flow's own tools and the Icarus runs were not
-sampled (the flow takes about 45 s on 2 cores). In all, 9836 s.
+Each ngspice run is one thread. The CPU time of every run in the release run at ff8a4b3 was read from /proc every
+2 s while it ran and summed over the corners and samples (a run shorter than 2 s can be missed). For the command
+benches it is the CPU time of their simulations and tools; the Icarus runs of `logic` were not seen. In all,
+11,270 s, in 1791 s of wall time on 8 cores.
 
 | bench | runs seen | CPU seconds | longest run |
 |---|---|---|---|
-| startup_hold | 23 | 3160 | 145 s (slow_cold, sample 2) |
-| chop | 23 | 3065 | 160 s (slow_cold) |
-| startup | 3 | 1461 | 495 s (slow_cold) |
-| supply_step | 3 | 887 | 302 s (slow_cold) |
-| logic_chop | 1 | 708 | 708 s (tt) |
-| model | 3 | 121 | 27 s (slow_cold) |
-| stb, planted fault | 3 | 77 | 51 s (fast_hot) |
-| line | 3 | 77 | 43 s (slow_cold) |
-| stb | 3 | 54 | 28 s (slow_cold) |
-| vout | 22 of 23 | 47 | 12 s (fast_hot) |
-| tempco | 3 | 39 | 13 s (fast_hot) |
-| model, planted fault | 1 | 37 | 19 s (tt) |
-| core (drawn core's configuration) | 3 | 28 | 9 s (tt) |
-| core_tc | 3 | 27 | 10 s (slow_cold) |
-| op_zero | 3 | 19 | 7 s (fast_hot) |
-| start_off | 3 | 18 | 9 s (slow_cold) |
-| noise | 3 | 12 | 6 s (fast_hot) |
+| startup_hold | 23 | 3416 | 159 s (slow_cold, sample 2) |
+| chop | 23 | 2836 | 149 s (tt, sample 10) |
+| startup | 3 | 1446 | 497 s (slow_cold) |
+| vout | 63 | 1291 | 50 s (fast_hot, sample 9) |
+| supply_step | 3 | 682 | 245 s (slow_cold) |
+| logic_chop | 1 | 523 | 523 s (tt) |
+| stb | 3 | 193 | 81 s (slow_cold) |
+| line | 3 | 180 | 80 s (slow_cold) |
+| stb, planted fault | 3 | 157 | 105 s (slow_cold) |
+| op_zero | 3 | 143 | 55 s (fast_hot) |
+| tempco | 3 | 131 | 91 s (fast_hot) |
+| model (ngspice block runs) | 8 | 118 | 79 s (fast_hot) |
+| DRC of the drawn core (KLayout) | 3 | 38 | 29 s |
+| core (drawn core's configuration) | 3 | 30 | 10 s (slow_cold) |
+| core_tc | 3 | 28 | 11 s (fast_hot) |
+| flow (OpenROAD and KLayout) | 14 | 21 | 10 s |
+| start_off | 3 | 19 | 18 s (slow_cold) |
+| model, planted fault | 3 | 17 | 16 s (tt) |
+| noise | 3 | 2 | 1 s (fast_hot) |
 
 ## Commands
 
@@ -210,7 +230,7 @@ of every row over the corners and the mismatch samples is `make signoff`, and `.
 `signoff run` on both configurations, `signoff/wisref.toml` (kind models, every locked row) and
 `signoff/wisref_core.toml` (kind analog, the drawn core's DRC, LVS and own rows), from a clean clone.
 `make datasheet RUN=<commit>` writes `doc/datasheet.md` and its plots from the last sign-off runs in build/signoff.
-`make crossings`, `make mismatch-split` and `make model-records` are longer runs outside CI whose results are
+`make crossings`, `make mismatch-split`, `make solver-check` and `make model-records` are longer runs outside CI whose results are
 recorded in `doc/` and `model/records/`. CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
 
 The project needs the `signoff` command of this machine, which judges the benches against the locked limits. Only
