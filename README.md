@@ -53,7 +53,10 @@ specification and every own row met and every planted fault caught (49 of 49 row
 1791 s of wall time on 8 cores (a short model run outside them shared the cores for its first 2 minutes). The
 commits after ff8a4b3 changed the documents, the crossings' record and the model's amplifier run, whose step point
 is now reached by a sweep so that the model also solves at the ff_cold crossing (see `doc/design_failures.rst`);
-`.ci/run` runs every row again at the last commit.
+`.ci/run` runs every row again at the last commit: on a clean clone of 3908270 beside a copy of the shared
+folder, with an empty HOME, it exited 0 in 1915 s of wall time on 8 cores (both configurations SIGNOFF PASS, 177
+tests passed), about 2 minutes over the 30 minutes aimed at; startup_hold, chop, startup and vout take 80 % of its
+12,600 s of CPU.
 
 In `signoff/wisref.toml` the core is simulated from its extracted layout and the other blocks from their
 schematics, so "extracted core" below means exactly that. The worst value over the corners tt, slow_cold and
