@@ -17,18 +17,11 @@ VCK ckdrive 0 {vdd * (1 - chopphase)}
 .control
 * One nested sweep a phase: the supply from 2.7 to 3.6 V inside the temperature from 25 C to the corner's, in
 * steps of 15 C or less, so that every supply point starts from a solved neighbour and the last ten points are
-* the corner's. Solved
-* directly at ff, 2.7 V, -40 C, the first point fell back on ngspice's transient operating point and failed,
-* and so did a separate supply sweep after a temperature sweep, with or without guesses set to its last point.
-let corner = $temp
-let steps = ceil(abs(corner - 25) / 15)
-if steps < 1
-  let steps = 1
-end
-let step = (corner - 25) / steps
-if step = 0
-  let step = 1
-end
+* the corner's. Solved directly at ff, 2.7 V, -40 C, the first point fell back on ngspice's transient
+* operating point and failed, and so did a separate supply sweep after a temperature sweep, with or without
+* guesses set to its last point.
+let stride = 15
+.include temp_steps.sp
 save v(vref) v(vdd) v(xdut.xbody.run)
 dc vdd 2.7 3.6 0.1 temp 25 $&corner $&step
 set l1plot = $curplot

@@ -3,15 +3,8 @@
 * DC sweep to the corner's temperature. Solved at -40 C or 125 C directly, mismatch samples needed gmin
 * stepping, which ran for minutes or ended on the start-up circuit's metastable point. The deck sets
 * .param celsius=25, so that the guesses of nodeset.sp are those of 25 C, and starts in phase 1 (chopphase=0).
-let corner = $temp
-let steps = ceil(abs(corner - 25) / 5)
-if steps < 1
-  let steps = 1
-end
-let step = (corner - 25) / steps
-if step = 0
-  let step = 1
-end
+let stride = 5
+.include temp_steps.sp
 dc temp 25 $&corner $&step
 set p1plot = $curplot
 let last = length(v(vref)) - 1
