@@ -56,7 +56,8 @@ is now reached by a sweep so that the model also solves at the ff_cold crossing 
 `.ci/run` runs every row again at the last commit: on a clean clone of 3908270 beside a copy of the shared
 folder, with an empty HOME, it exited 0 in 1915 s of wall time on 8 cores (both configurations SIGNOFF PASS, 177
 tests passed), about 2 minutes over the 30 minutes aimed at; startup_hold, chop, startup and vout take 80 % of its
-12,600 s of CPU.
+12,600 s of CPU. On a clean clone of ec8ba46 (the benches' temperature steps in one script, the pending list
+completed) it exited 0 in 1744 s with the same verdicts and no log on ngspice's transient fallback.
 
 In `signoff/wisref.toml` the core is simulated from its extracted layout and the other blocks from their
 schematics, so "extracted core" below means exactly that. The worst value over the corners tt, slow_cold and
