@@ -5,7 +5,7 @@ CONFIG := signoff/wisref.toml
 CORNER ?= tt
 BENCH ?= chop
 
-.PHONY: all main tables core layout picture test signoff sim mismatch-split crossings solver-check model-records datasheet logic flow clean
+.PHONY: all main tables core layout picture test signoff sim mismatch-split crossings solver-check model-records ripple-unloaded process-combinations saddle datasheet logic flow clean
 
 all: tables layout
 
@@ -75,16 +75,39 @@ solver-check: tables layout
 sim:
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
+# Outside CI: the chopped ripple with VREF unloaded over 20 mismatch samples at each corner, recorded in
+# doc/ripple_unloaded.rst
+ripple-unloaded: tables layout
+	signoff sim $(CONFIG) chop --corner tt,slow_cold,fast_hot --samples 20 --at cload=0 --out build/ripple_unloaded
+	$(PYTHON) benches/ripple_record.py build/ripple_unloaded/spec/chop --out doc/ripple_unloaded.rst \
+	  --run "run $$(git rev-parse --short HEAD) on $$(date +%F)"
+
+# Outside CI: vout, tempco and line at the nine combinations of the resistor and HBT corners with tt MOS, recorded
+# in doc/process_combinations.rst; the datasheet's untrimmed accuracy reads this run too
+PROCESS_COMBINATIONS := res_wcs_hbt_wcs,res_wcs_hbt_typ,res_wcs_hbt_bcs,res_typ_hbt_wcs,res_typ_hbt_typ,res_typ_hbt_bcs,res_bcs_hbt_wcs,res_bcs_hbt_typ,res_bcs_hbt_bcs
+
+process-combinations: tables layout
+	signoff sim crossings/process.toml vout tempco line --corner $(PROCESS_COMBINATIONS) --samples 0 --out build/process -j 2
+	$(PYTHON) benches/process_record.py build/process --run "$$(git rev-parse --short HEAD) on $$(date +%F)"
+
+# Outside CI: the start-up circuit held on its half-released point at fast_hot, undisturbed and kicked both ways,
+# recorded in doc/design_review.rst
+saddle: tables layout
+	signoff sim crossings/saddle.toml saddle --corner fast_hot --samples 0 --out build/saddle
+
 # Outside CI: the model's long records (VOUT at every trim code and temperature, ripple over duty cycle and
 # clock, yield against sigma) from one model run at tt, committed in model/records with the run's name
 model-records: tables layout
 	signoff sim $(CONFIG) model --corner tt --out build/model
 	$(PYTHON) model/records.py build/model/spec/model/tt/model_fit.json model/records --name "$$(git rev-parse --short HEAD) at tt"
 
-# The datasheet from the last sign-off runs of both configurations; RUN names the commit they were made at
+# The datasheet from the last sign-off runs of both configurations and the process combinations (make
+# process-combinations); RUN and PROCESS_RUN name the commits they were made at
 datasheet:
 	$(if $(RUN),,$(error give RUN=<commit of the sign-off run>))
-	$(PYTHON) doc/make_datasheet.py --run $(RUN) build/signoff/wisref build/signoff/wisref_core
+	$(if $(PROCESS_RUN),,$(error give PROCESS_RUN=<commit of the process-combination run>))
+	$(PYTHON) doc/make_datasheet.py --run $(RUN) build/signoff/wisref build/signoff/wisref_core \
+	  --process build/process --process-run "$(PROCESS_RUN)"
 
 clean:
 	rm -rf build

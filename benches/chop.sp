@@ -1,4 +1,4 @@
-WISREF chopped transient into 10 pF from the frozen-phase average
+WISREF chopped transient into its load from the frozen-phase average
 .param vdd=3.3
 .param vref0=1.2
 .param chopphase=0 chopping=0
@@ -23,16 +23,13 @@ VHOLD ckhold 0 {vdd * (1 - chopphase) * (1 - chopping)}
 let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
 setplot $p2plot
-let last = length(v(vref)) - 1
-set point = "[$&last]"
 .include guess_refresh.sp
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
 reset
-* the transient at the sign-off's tolerance; the sweeps above solve at dc_solver.sp's
-option reltol=1e-4
-save v(vref) vidd#branch
-tran 50n 60u
-wrdata chop.dat v(vref) i(vidd)
+.include tran_solver.sp
+save v(vref) v(vbg) vidd#branch
+tran 50n 25u
+wrdata chop.dat v(vref) i(vidd) v(vbg)
 .endc
 .end

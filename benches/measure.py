@@ -157,24 +157,47 @@ def settled_periods(times, values, period=CHOP_PERIOD, tolerance=SETTLED_MEANS, 
     return windows[-count:]
 
 
-def chop_figures(times, vref, supply_current, period=CHOP_PERIOD):
-    """Mean VREF and its peak-to-peak ripple over the settled periods, and the mean supply current of the last period."""
-    times, vref, supply_current = (np.asarray(array, float) for array in (times, vref, supply_current))
-    windows = settled_periods(times, vref, period)
-    inside = (times >= windows[0][0]) & (times <= windows[-1][1])
-    mean = window_mean(times, vref, windows[0][0], windows[-1][1])
-    ripple = vref[inside].max() - vref[inside].min()
+def drift_free_ripple(times, values, windows, period=CHOP_PERIOD):
+    """Peak-to-peak ripple of a filtered output whose mean still drifts. In each of the given consecutive windows
+    that has a neighbour on either side among them, the drift is removed as the line through the window with the
+    slope of its neighbours' means, and the largest remaining swing is taken. A first-order filter's settling is one
+    exponential, so over a period the line leaves its curvature alone, about (T/tau)^2/8 of the drift."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    if len(windows) < 3:
+        raise MeasureError(f"the drift-free ripple needs three consecutive periods, not {len(windows)}")
+    means = [window_mean(times, values, *window) for window in windows]
+    ripples = []
+    for index in range(1, len(windows) - 1):
+        start, stop = windows[index]
+        slope = (means[index + 1] - means[index - 1]) / (2 * period)
+        inside = (times >= start) & (times <= stop)
+        residual = values[inside] - slope * times[inside]
+        ripples.append(residual.max() - residual.min())
+    return max(ripples)
+
+
+def chop_figures(times, vref, vbg, supply_current, period=CHOP_PERIOD):
+    """Chopped mean, ripple and supply current of a chopped run. VREF carries no DC load, so its final mean is the
+    mean of VBG over a chop period, which settles within microseconds while the filter still drifts: the mean is
+    taken from VBG's settled periods and the ripple from VREF with its drift removed over the same periods. The
+    supply current is the mean of the last period."""
+    times, vref, vbg, supply_current = (np.asarray(array, float) for array in (times, vref, vbg, supply_current))
+    windows = settled_periods(times, vbg, period)
+    mean = window_mean(times, vbg, windows[0][0], windows[-1][1])
+    ripple = drift_free_ripple(times, vref, windows, period)
     current = window_mean(times, supply_current, *windows[-1])
     return {"vout_v": mean, "ripple_mv": ripple * 1e3, "idd_ua": abs(current) * 1e6, "settled_periods": len(windows)}
 
 
-def settle_time(times, values, tolerance=0.01, period=CHOP_PERIOD):
-    """Time after which the signal stays within tolerance of its final value, the mean of the last period."""
+def settle_time(times, values, tolerance=0.01, period=CHOP_PERIOD, final=None):
+    """Time after which the signal stays within tolerance of its final value. The final value is given, or else
+    the mean of the last period."""
     times, values = np.asarray(times, float), np.asarray(values, float)
     if times[-1] - times[0] < 2 * period:
         raise MeasureError("the run is too short to know its final value")
-    tail = times >= times[-1] - period
-    final = np.mean(values[tail])
+    if final is None:
+        tail = times >= times[-1] - period
+        final = np.mean(values[tail])
     outside = np.nonzero(np.abs(values - final) > tolerance * abs(final))[0]
     if outside.size == 0:
         return times[0], final
@@ -184,13 +207,19 @@ def settle_time(times, values, tolerance=0.01, period=CHOP_PERIOD):
     return times[last + 1], final
 
 
-def end_state(times, vref, run, supply, period=CHOP_PERIOD):
-    """Mean VREF over the run's last chop period, and RUN there as a share of the supply."""
+def last_period_mean(times, values, period=CHOP_PERIOD):
     times = np.asarray(times, float)
     if times[-1] - times[0] < period:
         raise MeasureError("the run is shorter than one chop period")
+    return window_mean(times, np.asarray(values, float), times[-1] - period, times[-1])
+
+
+def end_state(times, vref, run, supply, period=CHOP_PERIOD):
+    """Mean VREF over the run's last chop period, and RUN there as a share of the supply."""
+    times = np.asarray(times, float)
+    final = last_period_mean(times, vref, period)
     tail = times >= times[-1] - period
-    return window_mean(times, vref, times[-1] - period, times[-1]), float(np.min(np.asarray(run)[tail] / np.asarray(supply)[tail]))
+    return final, float(np.min(np.asarray(run)[tail] / np.asarray(supply)[tail]))
 
 
 def supply_steps(times, supply):
@@ -274,16 +303,17 @@ def white_floor(frequencies, density, low, high):
 
 # BENCH POST-PROCESSING
 def post_chop(folder):
-    times, (vref, current) = read_columns(folder / "chop.dat", 2)
-    figures = chop_figures(times, vref, current)
+    times, (vref, current, vbg) = read_columns(folder / "chop.dat", 3)
+    figures = chop_figures(times, vref, vbg, current)
     dc = logged_value(folder / "run.log", "dc_avg_v")
     figures["dc_error_mv"] = abs(figures["vout_v"] - dc) * 1e3
     return figures
 
 
 def post_startup(folder):
-    times, (supply, vref, run) = read_columns(folder / "startup.dat", 3)
-    settle, _ = settle_time(times, vref)
+    """The final value is VBG's mean over the last period, where VREF, behind the filter, is heading."""
+    times, (supply, vref, run, vbg) = read_columns(folder / "startup.dat", 4)
+    settle, _ = settle_time(times, vref, final=last_period_mean(times, vbg))
     final, run_share = end_state(times, vref, run, supply)
     return {"settle_us": settle * 1e6, "final_v": final, "final_run_share": run_share}
 
@@ -291,8 +321,8 @@ def post_startup(folder):
 def post_hold(folder):
     figures = {}
     for phase in ("low", "high"):
-        times, (supply, vref, run) = read_columns(folder / f"hold_{phase}.dat", 3)
-        settle, _ = settle_time(times, vref)
+        times, (supply, vref, run, vbg) = read_columns(folder / f"hold_{phase}.dat", 4)
+        settle, _ = settle_time(times, vref, final=last_period_mean(times, vbg))
         figures[f"settle_{phase}_us"] = settle * 1e6
         figures[f"final_{phase}_v"], figures[f"final_run_{phase}_share"] = end_state(times, vref, run, supply)
     figures["settle_us"] = max(figures["settle_low_us"], figures["settle_high_us"])

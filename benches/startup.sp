@@ -7,11 +7,17 @@ VDD vdd 0 PWL(0 0 10u {vdd})
 * 200 KHZ CLOCK FROM THE RAMPING SUPPLY
 VCK ckdrive 0 PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 
+* IN-BAND FLAG FOR THE END OF THE RUN
+BINBAND inband 0 V = (abs(v(vref) - v(vbg)) < 0.008 * v(vbg)) && (time > 20u) ? 1 : 0
+
 .control
-save v(vdd) v(vref) v(xdut.xbody.run)
+save v(vdd) v(vref) v(xdut.xbody.run) v(vbg) v(inband)
 * At most 50 ns a step: at fast_hot the start-up latch releases RUN while VDD is still at 1.7 V, and from the
 * 100 ns steps of the smooth ramp the solver stopped there with 'timestep too small'
+let tstop = 320u
+stop when v(inband) > 0.5
 tran 100n 320u 0 50n uic
-wrdata startup.dat v(vdd) v(vref) v(xdut.xbody.run)
+.include settled_stop.sp
+wrdata startup.dat v(vdd) v(vref) v(xdut.xbody.run) v(vbg)
 .endc
 .end

@@ -23,57 +23,39 @@ CLOAD vref 0 10p
 * transient one.
 .include phase_points.sp
 
-* PHASE 1
-setplot $p1plot
-let last = length(v(vref)) - 1
-set point = "[$&last]"
-.include guess_refresh.sp
-alterparam chopphase=0
-reset
-save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
-ac dec 20 0.1 100meg
-set a1 = $curplot
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 0.1 100meg
-set a2 = $curplot
-
-* PHASE 2
-setplot $p2plot
-let last = length(v(vref)) - 1
-set point = "[$&last]"
-.include guess_refresh.sp
-alterparam chopphase=1
-reset
-save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
-ac dec 20 0.1 100meg
-set a3 = $curplot
-alter @vinj[acmag] = 0
-alter @iinj[acmag] = 1
-ac dec 20 0.1 100meg
-set a4 = $curplot
-
-* INJECTION RATIOS
+* EACH PHASE FROM ITS SOLVED POINT
 * The AC plots are named by the $curplot of each run, since the sweeps before them share the plots' count
-let voltage1 = -{$a1}.vbga / {$a1}.vbg
-let current1 = {$a2}.vinj#branch / (1 - {$a2}.vinj#branch)
-let beta1 = ({$a1}.xdut.xbody.va - {$a1}.xdut.xbody.vb) / {$a1}.vbg
-let voltage2 = -{$a3}.vbga / {$a3}.vbg
-let current2 = {$a4}.vinj#branch / (1 - {$a4}.vinj#branch)
-let beta2 = ({$a3}.xdut.xbody.va - {$a3}.xdut.xbody.vb) / {$a3}.vbg
-let v1re = real(voltage1)
-let v1im = imag(voltage1)
-let c1re = real(current1)
-let c1im = imag(current1)
-let b1re = real(beta1)
-let b1im = imag(beta1)
-let v2re = real(voltage2)
-let v2im = imag(voltage2)
-let c2re = real(current2)
-let c2im = imag(current2)
-let b2re = real(beta2)
-let b2im = imag(beta2)
-wrdata stb1.dat v1re v1im c1re c1im b1re b1im
-wrdata stb2.dat v2re v2im c2re c2im b2re b2im
+foreach phase 1 2
+  if $phase = 1
+    setplot $p1plot
+  else
+    setplot $p2plot
+  end
+  .include guess_refresh.sp
+  let chop = $phase - 1
+  alterparam chopphase = $&chop
+  reset
+  save vbg vbga xdut.xbody.va xdut.xbody.vb vinj#branch
+  alter @vinj[acmag] = 1
+  alter @iinj[acmag] = 0
+  ac dec 20 0.1 100meg
+  set voltage_plot = $curplot
+  alter @vinj[acmag] = 0
+  alter @iinj[acmag] = 1
+  ac dec 20 0.1 100meg
+  set current_plot = $curplot
+
+  * INJECTION RATIOS
+  let voltage = -{$voltage_plot}.vbga / {$voltage_plot}.vbg
+  let current = {$current_plot}.vinj#branch / (1 - {$current_plot}.vinj#branch)
+  let beta = ({$voltage_plot}.xdut.xbody.va - {$voltage_plot}.xdut.xbody.vb) / {$voltage_plot}.vbg
+  let vre = real(voltage)
+  let vim = imag(voltage)
+  let cre = real(current)
+  let cim = imag(current)
+  let bre = real(beta)
+  let bim = imag(beta)
+  wrdata stb{$phase}.dat vre vim cre cim bre bim
+end
 .endc
 .end

@@ -6,6 +6,10 @@ WISREF supply steps from 2.7 to 3.6 V and back while chopping
 .include ../circuits/wisref.sp
 .include fixture.sp
 
+* VREF UNLOADED
+* The pins allow 0 to 10 pF, and without a load the filter's time constant is shortest, so VREF moves most.
+.param cload=0
+
 * SUPPLY STEPS
 * Up and back down with edges of 10 ns, 100 ns and 1 us, 20 us apart so that VREF shows each excursion whole.
 VDD vdd 0 PWL(0 {vlow} 10u {vlow} 10.01u {vhigh} 30u {vhigh} 30.01u {vlow}
@@ -30,14 +34,11 @@ BCK ckdrive 0 V = v(vdd) * v(ckunit)
 let dc_avg_v = (first + second) / 2
 print first second dc_avg_v
 setplot $p2plot
-let last = length(v(vref)) - 1
-set point = "[$&last]"
 .include guess_refresh.sp
 alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
 reset
-* the transient at the sign-off's tolerance; the sweeps above solve at dc_solver.sp's
-option reltol=1e-4
+.include tran_solver.sp
 save v(vdd) v(vref) v(xdut.xbody.run)
 tran 50n 130u
 wrdata supply_step.dat v(vdd) v(vref) v(xdut.xbody.run)

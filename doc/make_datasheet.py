@@ -17,12 +17,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 
 import measure  # noqa: E402
+import process_record  # noqa: E402
 
 TYPICAL = "tt"
 CHOP_PERIOD = 5e-6
 PNG_LIMIT = 60_000             # bytes
 FIGURE_SIZE = (6.0, 4.0)       # inches at 100 dpi
 UNTRIMMED_CODE = 8
+NOMINAL_AGREEMENT = 10e-6      # V, typ/typ of the combinations against tt of the sign-off run
+NUMBER_WORDS = ["no", "one", "two", "three", "four", "five", "six", "seven", "eight", "nine", "ten", "eleven", "twelve"]
 
 LABELS = {
     "vout": "Output voltage, frozen phases averaged",
@@ -575,7 +578,7 @@ def figure_line(run, gaps):
 
 def figure_startup(run, gaps):
     def read(corner):
-        times, (_, vref, _) = read_wrdata(run.bench_folder("startup", corner) / "startup.dat", 3)
+        times, (_, vref, _, _) = read_wrdata(run.bench_folder("startup", corner) / "startup.dat", 4)
         return times, vref
     runs = per_corner(run, gaps, "start-up", read)
     figure, axes = new_figure("Start-up from a 10 us supply ramp, chopping", "time (us)", "VREF (V)")
@@ -589,13 +592,17 @@ def figure_startup(run, gaps):
 
 
 def settled_ripple(folder):
-    """VREF over the periods that the chop bench judged, checked against the ripple that it printed."""
+    """VREF over the periods that the chop bench judged, less its remaining drift (a straight line fitted over
+    them), with the ripple that the bench printed checked against the bench's own measure of the same data."""
     ripple = logged_value(folder, "ripple_mv")
-    periods = logged_value(folder, "settled_periods")
-    times, (vref, _) = read_wrdata(Path(folder) / "chop.dat", 2)
-    times, vref = last_periods(times, vref, int(round(periods)))
-    if not math.isclose(np.ptp(vref) * 1e3, ripple, rel_tol=1e-3, abs_tol=1e-6):
-        raise DatasheetError(f"{folder}: the data spans {np.ptp(vref) * 1e3:.4g} mV, but the bench printed ripple_mv = {ripple:g}")
+    periods = int(round(logged_value(folder, "settled_periods")))
+    times, (vref, _, _) = read_wrdata(Path(folder) / "chop.dat", 3)
+    windows = measure.period_means(times, vref, CHOP_PERIOD)[1][-periods:]
+    remeasured = measure.drift_free_ripple(times, vref, windows, CHOP_PERIOD) * 1e3
+    if not math.isclose(remeasured, ripple, rel_tol=1e-3, abs_tol=1e-6):
+        raise DatasheetError(f"{folder}: the data gives {remeasured:.4g} mV, but the bench printed ripple_mv = {ripple:g}")
+    times, vref = last_periods(times, vref, periods)
+    vref = vref - np.polyval(np.polyfit(times, vref, 1), times)
     return times, vref, ripple
 
 
@@ -619,7 +626,7 @@ def figure_ripple(run, gaps):
         axes.plot(times * 1e6, vref * 1e3, color=corner_color(label, index), label=f"{label}, {ripple:.3g} mV p-p")
     axes.legend()
     source = "transistors, extracted core"
-    caption = (f"VREF less its mean over the settled periods of the chopped transient into 10 pF that the chop bench "
+    caption = (f"VREF less its remaining drift over the settled periods of the chopped transient into 10 pF that the chop bench "
                f"judges ({source}, run {run.run_name}). Only runs that the bench measured as settled are shown."
                + left_out(curves, run))
     return png_bytes(figure, f"{source} | run {run.run_name}"), caption
@@ -767,8 +774,117 @@ def untrimmed_accuracy(run):
     return worst
 
 
-def accuracy_text(run, gaps, with_model):
+class ProcessRun:
+    """The run of the resistor and HBT combinations (make process-combinations) and its configuration."""
+
+    def __init__(self, folder, name, config):
+        self.folder = Path(folder)
+        self.run_name = name
+        self.config = Path(config)
+
+    @property
+    def label(self):
+        return f"{self.run_name} (process combinations)"
+
+
+def corner_deviation(run, corner, nominal):
+    """Largest deviation from the nominal at one sign-off corner, by the method of untrimmed_accuracy."""
+    name = corner["name"]
+    folder = run.bench_folder("tempco", name)
+    temperatures, vout = phase_average_sweep(read_wrdata(folder / "tempco_up.dat", 2),
+                                             read_wrdata(folder / "tempco_down.dat", 2))
+    supplies, (first, second) = read_wrdata(run.bench_folder("line", name) / "line.dat", 2)
+    curve = (first + second) / 2
+    return process_record.largest_deviation(
+        {"name": name, "temperatures": temperatures, "sweep": vout, "supplies": supplies,
+         "supply_change": curve - np.interp(float(corner["vdd"]), supplies, curve)}, nominal)
+
+
+def widest_sigma(run):
+    """The larger one sigma of VOUT of the sampled temperature ends, with its corner and temperature."""
+    temperatures = {corner["name"]: float(corner["temp"]) for corner in run.config["corners"]}
+    ends = run.values.get("vout_sigma_ends", {})
+    if not ends:
+        raise MissingInput("no vout_sigma_ends row for the spread at the temperature ends")
+    where = max(ends, key=lambda key: ends[key][0])
+    corner = where.split(",")[0]
+    if corner not in temperatures:
+        raise DatasheetError(f"row vout_sigma_ends names {corner}, which is not a corner of the run")
+    return ends[where][0], corner, temperatures[corner]
+
+
+def combined_accuracy(run, process):
+    """Largest deviation from VOUT at tt over the sign-off corners and the resistor and HBT combinations, each over
+    its temperature sweep with its line sweep's change added at every temperature, plus three sigma at the wider
+    sampled temperature end, whichever case sets the deviation."""
+    nominal = run.values.get("vout", {}).get(TYPICAL)
+    if nominal is None:
+        raise MissingInput("no vout row at tt for the nominal VOUT")
+    nominal = nominal[0]
+    sigma, sigma_corner, sigma_temperature = widest_sigma(run)
+    corners = [corner_deviation(run, corner, nominal) for corner in run.config["corners"]]
     try:
+        combinations = process_record.record(process.folder, process.config, nominal)
+    except measure.MeasureError as error:
+        raise DatasheetError(f"process combinations in {process.folder}: {error}") from None
+    typical = next(row for row in combinations["rows"] if row["name"] == combinations["typical"])
+    if abs(typical["vout_v"] - nominal) > NOMINAL_AGREEMENT:
+        raise DatasheetError(f"{typical['name']} gives {typical['vout_v']:.6f} V but tt gives {nominal:.6f} V, so the "
+                             "two runs did not simulate the same design")
+
+    corner_worst = max(corners, key=lambda found: abs(found["deviation"]))
+    combination_worst = combinations["worst"]
+    worst = max((corner_worst, combination_worst), key=lambda found: abs(found["deviation"]))
+    three_sigma = 3 * sigma
+    total = abs(worst["deviation"]) + three_sigma
+    return {"total": total, "percent": total / nominal * 100, "nominal": nominal, "deviation": worst["deviation"],
+            "case": worst["case"], "temperature": worst["temperature"], "supply": worst["supply"],
+            "three_sigma": three_sigma, "sigma_row": f"vout_sigma_ends at {sigma_corner}",
+            "sigma_temperature": sigma_temperature, "corners": corner_worst, "combinations": combination_worst,
+            "count": len(combinations["rows"]), "combination_source": combinations["source"]}
+
+
+def case_where(found):
+    return f"{found['case']}, {found['temperature']:g} C, {found['supply']:g} V"
+
+
+def number_word(count):
+    return NUMBER_WORDS[count] if count < len(NUMBER_WORDS) else str(count)
+
+
+def combined_accuracy_text(run, process):
+    accuracy = combined_accuracy(run, process)
+    source = "transistors, extracted core"
+    corners, combinations = (number_word(count) for count in (len(run.config["corners"]), accuracy["count"]))
+    text = (f"The untrimmed accuracy of WISREF is ±{accuracy['total'] * 1e3:.1f} mV, ±{accuracy['percent']:.2f} % of "
+            f"the nominal {accuracy['nominal']:.4f} V (tt, 27 C, 3.3 V), over the {corners} corners and the "
+            f"{combinations} combinations of the kit's resistor and HBT corners with tt MOS, -40 to 125 C and 2.7 to "
+            "3.6 V. It is the "
+            f"largest deviation from the nominal, which {accuracy['case']} sets, plus three sigma of the mismatch "
+            f"samples at the wider temperature end ({accuracy['sigma_temperature']:g} C), whichever case sets the "
+            "deviation. The supply's effect comes from each case's line sweep and is added at every temperature of "
+            f"that case's sweep. The combinations come from the run {process.run_name} of make process-combinations, "
+            f"the corners and the spread from the sign-off run {run.run_name}.\n\n")
+    both = "transistors, " + " and ".join(sorted({"extracted core", accuracy["combination_source"]}))
+    rows = [
+        ["nominal VOUT", f"{accuracy['nominal']:.4f} V", "tt, 27 C, 3.3 V", source, run.label],
+        ["largest deviation over the corners", f"{accuracy['corners']['deviation'] * 1e3:+.2f} mV",
+         case_where(accuracy["corners"]), source, run.label],
+        ["largest deviation over the combinations", f"{accuracy['combinations']['deviation'] * 1e3:+.2f} mV",
+         case_where(accuracy["combinations"]), f"transistors, {accuracy['combination_source']}", process.label],
+        ["three sigma of VOUT at the wider temperature end", f"{accuracy['three_sigma'] * 1e3:.2f} mV",
+         f"{accuracy['sigma_temperature']:g} C, from {accuracy['sigma_row']}", source, run.label],
+        ["untrimmed accuracy", f"±{accuracy['total'] * 1e3:.1f} mV (±{accuracy['percent']:.2f} %)",
+         f"set by {accuracy['case']}", both, f"{run.label}, {process.label}"],
+    ]
+    return text + markdown_table(["part", "figure", "where", "source", "run"], rows)
+
+
+def accuracy_text(run, gaps, with_model, process=None):
+    try:
+        if process is not None:
+            text = combined_accuracy_text(run, process)
+            return text + model_spread_text(run, gaps, with_model)
         accuracy = untrimmed_accuracy(run)
     except MissingInput as error:
         gaps.append(f"untrimmed accuracy: {error}")
@@ -778,7 +894,9 @@ def accuracy_text(run, gaps, with_model):
             f"the nominal {accuracy['nominal']:.4f} V (tt, 27 C, 3.3 V), over the three corners, -40 to 125 C and "
             "2.7 to 3.6 V. It is the largest deviation from the nominal plus three sigma of the mismatch samples at "
             "that temperature. The supply's effect comes from each corner's line sweep and is added at every "
-            "temperature of that corner's sweep.\n\n")
+            "temperature of that corner's sweep. The figure covers the sign-off corners only. They move the "
+            "kit's resistor and HBT corners together, and no run of the other combinations of those corners was "
+            "given to this datasheet.\n\n")
     rows = [
         ["nominal VOUT", f"{accuracy['nominal']:.4f} V", "tt, 27 C, 3.3 V", source, run.label],
         ["largest deviation from the nominal", f"{accuracy['deviation'] * 1e3:+.2f} mV",
@@ -789,14 +907,19 @@ def accuracy_text(run, gaps, with_model):
          run.label],
     ]
     text += markdown_table(["part", "figure", "where", "source", "run"], rows)
-    if with_model:
-        try:
-            sigma = logged_value(run.bench_folder("model", TYPICAL), "sigma_mv")
-            text += (f"\n\nThe model's own spread at tt gives three sigma of {3 * sigma:.2f} mV from the resistor and "
-                     f"bipolar terms alone (model, run {run.run_name}).")
-        except MissingInput as error:
-            gaps.append(f"model spread: {error}")
-    return text
+    return text + model_spread_text(run, gaps, with_model)
+
+
+def model_spread_text(run, gaps, with_model):
+    if not with_model:
+        return ""
+    try:
+        sigma = logged_value(run.bench_folder("model", TYPICAL), "sigma_mv")
+        return (f"\n\nThe model's own spread at tt gives three sigma of {3 * sigma:.2f} mV from the resistor and "
+                f"bipolar terms alone (model, run {run.run_name}).")
+    except MissingInput as error:
+        gaps.append(f"model spread: {error}")
+        return ""
 
 
 def output_resistance_table(run, gaps, with_model):
@@ -861,7 +984,8 @@ def figure_markdown(name, result, reason):
 
 
 # DOCUMENT
-def build(folders, run_names, template_path, signoff_dir, trim_path, layout_picture, out_dir, draft, with_model):
+def build(folders, run_names, template_path, signoff_dir, trim_path, layout_picture, out_dir, draft, with_model,
+          process=None):
     gaps = []
     pending = read_pending(Path(signoff_dir) / "pending")
     runs = [Run(folder, name, signoff_dir, pending) for folder, name in zip(folders, run_names)]
@@ -906,7 +1030,7 @@ def build(folders, run_names, template_path, signoff_dir, trim_path, layout_pict
     pieces.update({
         "corners": corners_table(reference),
         "duty_offset": duty_sentence(reference, gaps, with_model),
-        "accuracy": accuracy_text(reference, gaps, with_model),
+        "accuracy": accuracy_text(reference, gaps, with_model, process),
         "output_resistance": output_resistance_table(reference, gaps, with_model),
         "electrical": electrical,
         "open_rows": open_text,
@@ -928,6 +1052,8 @@ def build(folders, run_names, template_path, signoff_dir, trim_path, layout_pict
         raise DatasheetError(f"no template {template}")
     text = fill(template.read_text(), pieces)
     sources = " and ".join(f"{run.run_name} ({run.config['name']})" for run in runs)
+    if process is not None:
+        sources += f", with the process-combination run {process.run_name}"
     header = (f"<!-- Generated by doc/make_datasheet.py from doc/datasheet.md.in and the sign-off runs {sources}. "
               "Edit the template, not this file. -->\n")
     if draft and gaps:
@@ -973,6 +1099,10 @@ def main(argv=None):
                         help="leave out the model curves, trim transfer and duty-cycle figure (draft only)")
     parser.add_argument("--draft", action="store_true",
                         help="write the datasheet with missing inputs left out and listed at its top")
+    parser.add_argument("--process", type=Path,
+                        help="run folder of make process-combinations (build/process), for the untrimmed accuracy")
+    parser.add_argument("--process-run", help="name of the run that made the --process folder, its commit and date")
+    parser.add_argument("--process-config", type=Path, default=ROOT / "crossings" / "process.toml")
     args = parser.parse_args(argv)
 
     names = args.run * len(args.folders) if len(args.run) == 1 else args.run
@@ -984,8 +1114,15 @@ def main(argv=None):
                 raise DatasheetError(f"'{name}' cannot name a run")
         if args.without_model and not args.draft:
             raise DatasheetError("--without-model makes an incomplete datasheet, so it needs --draft")
+        process = None
+        if args.process is not None or args.process_run is not None:
+            if args.process is None or not args.process_run or not args.process_run.strip():
+                raise DatasheetError("--process and --process-run go together")
+            if "\n" in args.process_run or "--" in args.process_run:
+                raise DatasheetError(f"'{args.process_run}' cannot name a run")
+            process = ProcessRun(args.process, args.process_run, args.process_config)
         text, pngs, gaps = build(args.folders, names, args.template, args.signoff, args.trim, args.layout_picture,
-                                 args.out, args.draft, not args.without_model)
+                                 args.out, args.draft, not args.without_model, process)
         write(args.out, text, pngs)
     except DatasheetError as error:
         print(f"make_datasheet: {error}", file=sys.stderr)

@@ -73,7 +73,7 @@ def amplifier_errors(folder, header, netlist, vdd, core, devices, temperatures, 
     fits = {name: np.polyfit(step, [point[name] for point in first], 4) for name in ("va", "vbg", "load")}
     load_ohms = equations.load_resistance(core, devices, celsius)
     deck = blocks.amplifier_deck(header, netlist, vdd, blocks.polynomial(fits["va"]), blocks.polynomial(fits["vbg"]),
-                                 blocks.polynomial(fits["load"]), load_ohms, celsius)
+                                 blocks.polynomial(fits["load"]), load_ohms)
     log = blocks.run_deck(folder, "amplifier", deck)
     result = {}
     for phase in ("p1", "p2"):

@@ -267,7 +267,7 @@ XTRIM trima trimb 0 rppd w=1u l={TRIM[1] * 1e6:g}u b=0
 """
 
 
-def amplifier_deck(header_path, netlist_path, vdd, va_poly, vbg_poly, load_poly, load_ohms, celsius, step=0.01):
+def amplifier_deck(header_path, netlist_path, vdd, va_poly, vbg_poly, load_poly, load_ohms, step=0.01):
     """The amplifier in each frozen phase with a bench servo on VB that holds its output at the core's VBG(T)
     plus `offset`; its load draws the core and divider current and has the core's small-signal resistance.
     VA follows the core's VA(T)."""
@@ -289,24 +289,22 @@ BSERVO vb 0 V = v(va) + v(vbga) - ({vbg_poly}) - offset
 {block_guesses(25)}
 .control
 save va vb vbga
-{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p1")}{step_lines("p1", step, celsius)}alterparam chopphase=1
+{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p1")}{step_lines("p1", step)}alterparam chopphase=1
 alterparam offset=0
 alterparam celsius=25
 reset
 save va vb vbga
-{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p2")}{step_lines("p2", step, celsius)}.endc
+{sweep_lines("v(va)-v(vb) v(vbga)", "amp_p2")}{step_lines("p2", step)}.endc
 .end
 """
 
 
-def step_lines(phase, step, celsius):
-    """The output moved by `step` at the corner's temperature, for the gain. A DC sweep from 25 C ends at the
-    corner's temperature, so the point is reached by continuation as the sweeps' are: an operating point solved
-    there directly fell back on ngspice's transient one at ff, 2.7 V, -40 C."""
-    span = celsius - 25
-    count = max(1, math.ceil(abs(span) / 5))
-    increment = span / count if span else 1
-    return (f"alterparam offset={step}\nreset\ndc temp 25 {celsius:g} {increment:g}\nlet last = length(v(vbga)) - 1\n"
+def step_lines(phase, step):
+    """The output moved by `step` at the run's temperature (.temp of the header), for the gain. A DC sweep from
+    25 C ends there, so the point is reached by continuation in the benches' own steps (benches/temp_steps.sp):
+    an operating point solved there directly fell back on ngspice's transient one at ff, 2.7 V, -40 C."""
+    return (f"alterparam offset={step}\nreset\nlet stride = 5\n.include {ROOT}/benches/temp_steps.sp\n"
+            f"dc temp 25 $&corner $&step\nlet last = length(v(vbga)) - 1\n"
             f"let {phase}_step_error = v(va)[last] - v(vb)[last]\nlet {phase}_step_output = v(vbga)[last]\n"
             f"print {phase}_step_error {phase}_step_output\n")
 

@@ -12,12 +12,23 @@ import make_datasheet as datasheet
 from make_datasheet import DatasheetError, MissingInput
 
 CASE = Path(__file__).parent / "cases" / "datasheet"
+PROCESS_CASE = Path(__file__).parent / "cases" / "process"
 
 
 @pytest.fixture
 def case(tmp_path):
     shutil.copytree(CASE, tmp_path / "case")
     return tmp_path / "case"
+
+
+@pytest.fixture
+def process(tmp_path):
+    shutil.copytree(PROCESS_CASE, tmp_path / "process")
+    return tmp_path / "process"
+
+
+def process_run(process):
+    return datasheet.ProcessRun(process / "run", "d00d1e2 on 2026-01-03", process / "process.toml")
 
 
 def generate(case, out, *extra):
@@ -312,3 +323,95 @@ def test_accuracy_needs_the_spread_rows(case):
     run = datasheet.Run(case / "run" / "wisref", "c0ffee1", case / "signoff", [])
     with pytest.raises(MissingInput):
         datasheet.untrimmed_accuracy(run)
+
+
+# ACCURACY WITH THE PROCESS COMBINATIONS
+def with_process(process):
+    return ["--process", str(process / "run"), "--process-run", "d00d1e2 on 2026-01-03",
+            "--process-config", str(process / "process.toml")]
+
+
+def test_accuracy_with_the_combinations_when_a_corner_sets_it(case, process):
+    run = datasheet.Run(case / "run" / "wisref", "c0ffee1", case / "signoff", [])
+    accuracy = datasheet.combined_accuracy(run, process_run(process))
+    assert (accuracy["case"], accuracy["temperature"], accuracy["supply"]) == ("fast_hot", 125.0, 2.7)
+    assert accuracy["deviation"] == pytest.approx(-0.01652, abs=1e-6)
+    assert accuracy["combinations"]["case"] == "res_bcs_hbt_wcs"
+    assert accuracy["combinations"]["deviation"] == pytest.approx(0.0131, abs=1e-9)
+    assert accuracy["three_sigma"] == pytest.approx(0.006, abs=1e-9)
+    assert accuracy["total"] == pytest.approx(0.01652 + 0.006, abs=1e-6)
+
+
+def test_a_combination_sets_the_accuracy_with_the_wider_end(case, process):
+    down = process / "run" / "spec" / "tempco" / "res_wcs_hbt_bcs" / "tempco_down.dat"
+    down.write_text(down.read_text().replace("1.1995000000e+00  -4.0000000000e+01  1.1995000000e+00",
+                                             "1.1900000000e+00  -4.0000000000e+01  1.1900000000e+00"))
+    run = datasheet.Run(case / "run" / "wisref", "c0ffee1", case / "signoff", [])
+    accuracy = datasheet.combined_accuracy(run, process_run(process))
+    assert (accuracy["case"], accuracy["temperature"], accuracy["supply"]) == ("res_wcs_hbt_bcs", -40.0, 2.7)
+    assert accuracy["deviation"] == pytest.approx(-0.0203, abs=1e-9)
+    assert accuracy["corners"]["case"] == "fast_hot"
+    # three sigma of the hot end, not the 3 mV that the cold end alone would give
+    assert accuracy["three_sigma"] == pytest.approx(0.006, abs=1e-9)
+    assert accuracy["sigma_row"] == "vout_sigma_ends at fast_hot" and accuracy["sigma_temperature"] == 125
+    assert accuracy["total"] == pytest.approx(0.0263, abs=1e-9)
+
+
+def test_the_datasheet_with_the_combinations(case, process, tmp_path):
+    out = tmp_path / "doc"
+    assert generate(case, out, *with_process(process)) == 0
+    text = (out / "datasheet.md").read_text()
+    assert "d00d1e2 on 2026-01-03" in text.splitlines()[0] and "/tmp" not in text.splitlines()[0]
+    assert "The untrimmed accuracy of WISREF is ±22.5 mV, ±1.86 % of the nominal 1.2100 V" in text
+    assert "over the two corners and the three combinations of the kit's resistor and HBT corners" in text
+    assert "which fast_hot sets" in text
+    assert "The combinations come from the run d00d1e2 on 2026-01-03 of make process-combinations" in text
+    assert ("| largest deviation over the corners | -16.52 mV | fast_hot, 125 C, 2.7 V | transistors, extracted core "
+            "| c0ffee1 (wisref) |") in text
+    assert ("| largest deviation over the combinations | +13.10 mV | res_bcs_hbt_wcs, 125 C, 3.6 V | "
+            "transistors, extracted core | d00d1e2 on 2026-01-03 (process combinations) |") in text
+    assert "| three sigma of VOUT at the wider temperature end | 6.00 mV | 125 C, from vout_sigma_ends at fast_hot |" in text
+    assert "corners only" not in text and "three sigma of 9.90 mV" in text
+
+
+def test_without_the_combinations_the_accuracy_says_so(case, tmp_path):
+    assert generate(case, tmp_path / "doc") == 0
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    assert "The figure covers the sign-off corners only." in text
+    assert "no run of the other combinations of those corners was given" in text
+
+
+def test_the_combinations_need_their_run_name(case, process, tmp_path, capsys):
+    assert generate(case, tmp_path / "out", "--process", str(process / "run")) == 1
+    assert "--process-run" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "datasheet.md").exists()
+
+
+def test_a_broken_process_run_fails_even_as_a_draft(case, process, tmp_path, capsys):
+    shutil.copy(PROCESS_CASE / "fallback.log", process / "run" / "spec" / "line" / "res_typ_hbt_typ" / "run.log")
+    assert generate(case, tmp_path / "out", "--draft", *with_process(process)) == 1
+    assert "transient fallback" in capsys.readouterr().err
+    (process / "run" / "spec" / "line" / "res_typ_hbt_typ" / "run.log").unlink()
+    assert generate(case, tmp_path / "out", *with_process(process)) == 1
+    assert "no log" in capsys.readouterr().err
+    assert not (tmp_path / "out" / "datasheet.md").exists()
+
+
+def test_a_process_run_of_another_design_fails(case, process, tmp_path, capsys):
+    log = process / "run" / "spec" / "vout" / "res_typ_hbt_typ" / "run.log"
+    log.write_text(log.read_text().replace("vout_v = 1.2100000000e+00", "vout_v = 1.2101000000e+00"))
+    assert generate(case, tmp_path / "out", *with_process(process)) == 1
+    assert "not simulate the same design" in capsys.readouterr().err
+
+
+def test_the_wider_end_in_either_order():
+    class Run:
+        config = {"corners": [{"name": "slow_cold", "temp": -40}, {"name": "fast_hot", "temp": 125}]}
+        values = {"vout_sigma_ends": {"slow_cold, sigma of 20 samples": (0.00228, "V", ""),
+                                      "fast_hot, sigma of 20 samples": (0.00392, "V", "")}}
+    assert datasheet.widest_sigma(Run) == (0.00392, "fast_hot", 125.0)
+    Run.values = {"vout_sigma_ends": dict(reversed(list(Run.values["vout_sigma_ends"].items())))}
+    assert datasheet.widest_sigma(Run) == (0.00392, "fast_hot", 125.0)
+    Run.values = {"vout_sigma_ends": {"slow_cold, sigma of 20 samples": (0.0041, "V", ""),
+                                      "fast_hot, sigma of 20 samples": (0.00392, "V", "")}}
+    assert datasheet.widest_sigma(Run) == (0.0041, "slow_cold", -40.0)

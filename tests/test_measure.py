@@ -48,28 +48,74 @@ def test_flat_point_of_a_parabola():
 
 # TRANSIENT FIGURES
 def chopped(settling_mv, ripple_mv=1.0, periods=12, current_ua=40.0):
-    """A triangle ripple of known height on 1.2 V, with a decaying error, and a supply current pulse."""
+    """A triangle ripple of known height on 1.2 V at VREF, with a decaying error, a VBG square about 1.2 V whose
+    first period is disturbed, and a supply current pulse."""
     times = np.linspace(0, periods * 5e-6, periods * 400 + 1)
     phase = (times % 5e-6) / 5e-6
     triangle = np.where(phase < 0.5, phase * 2, 2 - phase * 2) - 0.5
     vref = 1.2 + ripple_mv * 1e-3 * triangle + settling_mv * 1e-3 * np.exp(-times / 4e-6)
+    vbg = 1.2 + 10e-3 * np.sign(np.sin(2 * np.pi * times / 5e-6)) + 5e-3 * np.exp(-times / 0.5e-6)
     current = -current_ua * 1e-6 * (1 + 0.5 * np.sign(np.sin(2 * np.pi * times / 5e-6)))
-    return times, vref, current
+    return times, vref, vbg, current
+
+
+def filtered_square(shift_mv, square_mv=20.0, tau=37e-6, periods=5, points=2000):
+    """VBG a square of known height about 1.2 V + shift, VREF that square through an exact first-order filter of
+    time constant tau, started at 1.2 V, so that VREF still drifts towards the shifted mean at the end."""
+    step = 5e-6 / points
+    times = np.arange(periods * points + 1) * step
+    phase = times % 5e-6
+    edge = 20e-9
+    high = np.clip(phase / edge, 0, 1) - np.clip((phase - 2.5e-6) / edge, 0, 1)
+    vbg = 1.2 + shift_mv * 1e-3 + (high - 0.5) * square_mv * 1e-3
+    vref = np.empty_like(times)
+    vref[0] = 1.2
+    decay = math.exp(-step / tau)
+    for index in range(1, times.size):
+        vref[index] = vbg[index - 1] + (vref[index - 1] - vbg[index - 1]) * decay
+    return times, vref, vbg
 
 
 def test_chop_figures_of_a_known_triangle():
     figures = measure.chop_figures(*chopped(settling_mv=2.0))
     assert figures["vout_v"] == pytest.approx(1.2, abs=10e-6)
-    assert figures["ripple_mv"] == pytest.approx(1.0, abs=0.05)
+    assert figures["ripple_mv"] == pytest.approx(1.0, abs=0.02)
     assert figures["idd_ua"] == pytest.approx(40.0, rel=5e-3)
     assert 3 <= figures["settled_periods"] < 12
 
 
+def test_chopped_mean_reads_the_whole_shift_of_a_settling_filter():
+    # after 25 us VREF has moved only about half of the 1 mV shift; the figure must read all of it
+    times, vref, vbg = filtered_square(shift_mv=1.0)
+    figures = measure.chop_figures(times, vref, vbg, np.full_like(times, -40e-6))
+    assert vref[-1] - 1.2 < 0.6e-3
+    assert figures["vout_v"] == pytest.approx(1.201, abs=2e-6)
+    times, vref, vbg = filtered_square(shift_mv=-1.0)
+    assert measure.chop_figures(times, vref, vbg, np.full_like(times, -40e-6))["vout_v"] == pytest.approx(1.199, abs=2e-6)
+
+
+def test_ripple_of_a_drifting_filter_is_its_steady_swing():
+    # a square of 20 mV through tau = 37 us swings 20 mV tanh(T / 4 tau) peak to peak once settled
+    for shift_mv in (2.0, -2.0):
+        times, vref, vbg = filtered_square(shift_mv=shift_mv)
+        figures = measure.chop_figures(times, vref, vbg, np.full_like(times, -40e-6))
+        assert figures["ripple_mv"] == pytest.approx(20.0 * math.tanh(5e-6 / (4 * 37e-6)), rel=0.01)
+    times, vref, vbg = filtered_square(shift_mv=2.0, square_mv=10.0)
+    figures = measure.chop_figures(times, vref, vbg, np.full_like(times, -40e-6))
+    assert figures["ripple_mv"] == pytest.approx(10.0 * math.tanh(5e-6 / (4 * 37e-6)), rel=0.01)
+
+
 def test_chop_figures_refuse_an_unsettled_output():
-    times, vref, current = chopped(settling_mv=0.0)
-    vref = vref + 1e-3 * times / times[-1]
+    times, vref, vbg, current = chopped(settling_mv=0.0)
+    vbg = vbg + 1e-3 * times / times[-1]
     with pytest.raises(MeasureError):
-        measure.chop_figures(times, vref, current)
+        measure.chop_figures(times, vref, vbg, current)
+
+
+def test_drift_free_ripple_needs_three_periods():
+    times, vref, vbg = filtered_square(shift_mv=1.0, periods=2)
+    with pytest.raises(MeasureError):
+        measure.drift_free_ripple(times, vref, measure.period_means(times, vref, 5e-6)[1])
 
 
 def test_settle_time_of_a_first_order_step():
@@ -86,6 +132,17 @@ def test_settle_time_counts_the_last_excursion_not_the_first():
     vref[(times > 50e-6) & (times < 60e-6)] = 0.0
     vref[(times > 150e-6) & (times < 151e-6)] = 1.3
     assert measure.settle_time(times, vref)[0] == pytest.approx(151e-6, abs=0.02e-6)
+
+
+def test_settle_time_against_a_given_final_value():
+    # the run ends before the filter has settled; the band is taken about the known final value
+    times = np.linspace(0, 200e-6, 20001)
+    vref = 1.2 * (1 - np.exp(-times / 40e-6))
+    settle, final = measure.settle_time(times, vref, final=1.2)
+    assert settle == pytest.approx(40e-6 * math.log(100), abs=0.2e-6)
+    assert final == 1.2
+    with pytest.raises(MeasureError):
+        measure.settle_time(times, vref, final=1.25)
 
 
 def test_settle_time_refuses_a_signal_still_moving():
@@ -193,8 +250,8 @@ def test_logged_value_refuses_an_absent_figure():
 
 
 def test_post_chop_measures_the_error_against_the_dc_average(tmp_path):
-    times, vref, current = chopped(settling_mv=0.5)
-    np.savetxt(tmp_path / "chop.dat", np.column_stack([times, vref, times, current]))
+    times, vref, vbg, current = chopped(settling_mv=0.5)
+    np.savetxt(tmp_path / "chop.dat", np.column_stack([times, vref, times, current, times, vbg]))
     (tmp_path / "run.log").write_text("dc_avg_v = 1.2015\n")
     figures = measure.post_chop(tmp_path)
     assert figures["dc_error_mv"] == pytest.approx(1.5, abs=0.01)
@@ -255,16 +312,18 @@ def test_window_mean_weights_by_time_not_by_sample():
 
 # END STATE AND SUPPLY STEPS
 def power_up(final, run_level, supply=3.3):
-    """A clean first-order rise to `final`, with RUN stepping to `run_level` times the supply after 40 us."""
+    """A clean first-order rise to `final`, with RUN stepping to `run_level` times the supply after 40 us and VBG
+    at `final` from 20 us."""
     times = np.linspace(0, 320e-6, 32001)
     vref = final * (1 - np.exp(-times / 20e-6))
     run = np.where(times > 40e-6, run_level * supply, 0.0)
-    return times, np.full_like(times, supply), vref, run
+    vbg = np.where(times > 20e-6, final, 0.0)
+    return times, np.full_like(times, supply), vref, run, vbg
 
 
 def test_a_start_up_that_settles_to_a_wrong_level_shows_in_its_end_state(tmp_path):
-    times, supply, vref, run = power_up(2.2, 0.0)
-    np.savetxt(tmp_path / "startup.dat", np.column_stack([times, supply, times, vref, times, run]))
+    times, supply, vref, run, vbg = power_up(2.2, 0.0)
+    np.savetxt(tmp_path / "startup.dat", np.column_stack([times, supply, times, vref, times, run, times, vbg]))
     figures = measure.post_startup(tmp_path)
     assert figures["settle_us"] < 100
     assert figures["final_v"] == pytest.approx(2.2, abs=1e-3)
@@ -272,7 +331,7 @@ def test_a_start_up_that_settles_to_a_wrong_level_shows_in_its_end_state(tmp_pat
 
 
 def test_end_state_of_a_good_start_up():
-    times, supply, vref, run = power_up(1.2, 1.0)
+    times, supply, vref, run, _ = power_up(1.2, 1.0)
     final, run_share = measure.end_state(times, vref, run, supply)
     assert final == pytest.approx(1.2, abs=1e-6)
     assert run_share == pytest.approx(1.0)
@@ -281,8 +340,8 @@ def test_end_state_of_a_good_start_up():
 def test_hold_figures_take_the_worse_phase_in_either_order(tmp_path):
     for low, high in ((1.0, 0.2), (0.2, 1.0)):
         for phase, level in (("low", low), ("high", high)):
-            times, supply, vref, run = power_up(1.2, level)
-            np.savetxt(tmp_path / f"hold_{phase}.dat", np.column_stack([times, supply, times, vref, times, run]))
+            times, supply, vref, run, vbg = power_up(1.2, level)
+            np.savetxt(tmp_path / f"hold_{phase}.dat", np.column_stack([times, supply, times, vref, times, run, times, vbg]))
         assert measure.post_hold(tmp_path)["final_run_share"] == pytest.approx(0.2)
 
 

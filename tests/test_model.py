@@ -311,10 +311,11 @@ def test_block_guesses_follow_the_benches_and_the_phase():
 
 
 def test_block_decks_drive_clk_through_the_benches_inverter():
-    deck = blocks.amplifier_deck("header.spice", "cells.spice", 3.3, "0.62", "1.21", "1e-5", 4.4e4, 27.0)
+    deck = blocks.amplifier_deck("header.spice", "cells.spice", 3.3, "0.62", "1.21", "1e-5", 4.4e4)
     assert "VCK ckdrive 0 {vdd * (1 - (chopphase))}" in deck
     assert f".include {ROOT}/benches/clock.sp" in deck
     assert "Xphase clk p1 p1b p2 p2b vdd 0 wisref_phase" in deck
+    assert deck.count(f".include {ROOT}/benches/temp_steps.sp") == 2 and "dc temp 25 $&corner $&step" in deck
     noise = blocks.amplifier_noise_deck("header.spice", "cells.spice", 3.3, 0.62, 1e-6, 1e-5, 27.0)
     assert ".param vdd=3.3 chopphase=0" in noise and "Xphase clk p1" in noise
 
