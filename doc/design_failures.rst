@@ -361,3 +361,62 @@ Model's amplifier step at ff_cold
   printed amplifier gain moved from 95.2 and 95.4 dB to 96.4 and 96.6 dB: the 10 mV step moves the input by
   about 0.16 uV, near the run's solve tolerance (reltol=1e-7 on 1.2 V), so that figure carries about a decibel of
   solver path. The loop gain of record is ``stb``'s AC figure; the model's VOUT error did not move.
+
+Sign-off over its CPU budget
+----------------------------
+
+- Seen: ``.ci/run`` on a clean clone of c4b2026 took 15,206 s of CPU (user and system), about 127 minutes on the
+  2-core machines that CI may run on, against 120 minutes. The held-clock start-ups at 20 ns steps, the chopped
+  runs of 60 us, the chopped start-up and ``vout`` took 80 % of it.
+- Chopped runs: VREF carries no DC load, so its final mean is VBG's mean over a chop period, and VBG's period
+  means agreed within 0.1 uV from the first whole period of a 60 us run at tt. The chopped mean now comes from
+  VBG's settled periods and the ripple from VREF with the filter's drift removed (``measure.chop_figures``), and
+  the run is 25 us (four settled periods at every sample checked). At tt the mean of 20, 25, 30 and 60 us runs
+  agreed within 0.1 uV and the ripple to the digit. The old reading from VREF gave 0.88 of the true shift against
+  the DC average (0.238 against 0.313 mV at tt), and its ripple included the drift over ten periods (0.213 mV at
+  tt where the ripple is 0.025 mV).
+- Step ceiling of the chopped runs: 100 ns and 25 ns were both slower than 50 ns (39.7 s and 45.5 s against
+  28.6 s for 25 us at tt), so 50 ns stays.
+- Charge tolerance: the configuration's ``chgtol=1e-16`` made the solver take about 270 steps under 0.1 ns at
+  every clock edge. At ngspice's own 1e-14 C the 25 us chopped run at tt took 1,963 time points and 9,116
+  iterations instead of 4,031 and 16,228, and its figures moved by 0.85 uV (mean), 0.06 uV (ripple) and 3 nA
+  (supply current). All 20 chopped samples at tt, the chopped start-ups at every corner and the supply steps
+  at every corner then ran through.
+- Held-clock start-ups: 100 ns steps instead of 20 ns gave 112.09 us at slow_cold against 112.1 us before the
+  filter changed, a quarter of the CPU. Over the 20 samples at slow_cold, three (5, 7 and 18) then stopped
+  mid-ramp with 'timestep too small' at a core bipolar at 1e-14 C, and one (4) at 1e-16 C. The ramp is now a
+  PWL with a corner every 20 ns up to 12 us (``benches/ramp_fine.sp``, typed out by ``benches/ramp_fine.py``),
+  so the steps stay at 20 ns or less through the ramp and 100 ns after it, with 1e-16 C in that deck: all 20
+  samples ran through (233.7 to 237.1 us), at 1,625 s of CPU for the 21 runs against 837 s for the plain 100 ns
+  ramp that failed.
+- Every start-up run now ends five chop periods after VREF has come within 0.8 % of VBG
+  (``benches/settled_stop.sp``), and the settling time is judged against VBG's last period, where VREF is
+  heading, so the run need not wait for the filter's tail.
+- ``vout`` in 15 C steps instead of 5 C: the spread at tt, slow_cold and fast_hot stayed at 2.94, 2.28 and
+  3.92 mV. Most of each run is the gmin stepping of the first point at 25 C, not the sweep.
+- Phase 2 from phase 1's point: solving phase 2 from guesses set to phase 1's point at 25 C saved the second
+  gmin stepping in about half of the mismatch samples (2.2 s instead of 13 s for fast_hot sample 18). With the
+  start-up cell's floating SPLIT1 and SPLIT3 refreshed too, the nominal run at slow_cold hit a singular matrix,
+  failed gmin and source stepping and took the transient fallback (phase 2 at 0.183 V). Those two nodes keep
+  their fixed guesses, and the run solved.
+- Dropped: KLU as the sparse solver, which refused the benches' nodesets ('KLU mode cannot create a new
+  element').
+- Runs: ``signoff sim`` of ``chop`` at tt with 20 samples, ``startup_hold`` at slow_cold with 20 samples, ``vout``
+  at tt, slow_cold and fast_hot with 20 samples, ``startup`` at tt and fast_hot, ``supply_step`` at every corner,
+  all at commit eae1e54 or the edits before it; standalone reruns of the same decks for the step counts.
+
+VREF unloaded
+-------------
+
+- Seen: with VREF unloaded, which the pins allow, the filter's time constant falls by about a quarter. The
+  supply step at slow_cold moved VREF by 3.43 mV against the 3 mV row, and the chopped ripple of the worst of
+  20 samples at fast_hot reached 2.60 mV.
+- Cause: C_F of 29.4 pF was only three times the largest load, and the worst sample at fast_hot chops VBG by
+  28.7 mV (the two frozen phases' VOUT differ by that much).
+- Fix: C_F of 73.5 pF in ten plates, with R_F unchanged, so tau is 37 us unloaded and 42 us into 10 pF at tt.
+  Unloaded, the supply steps move VREF by 1.14, 1.46 and 0.97 mV at tt, slow_cold and fast_hot, and the worst
+  sample at fast_hot has 1.01 mV of ripple (sample 6). The price is start-up time: 196.9 us chopped at tt,
+  165.2 us at fast_hot and 233.8 us with the clock held at slow_cold (237.1 us for the slowest sample), against
+  the 300 us row.
+- Not tried: a lower per-phase offset (a larger input pair or mirror). It would move the amplifier's gain,
+  phase margin and noise rows, which the filter leaves as they were (70.06 degrees and 87.36 dB at fast_hot).

@@ -279,3 +279,97 @@ runs, documents and the README's commands were read against that run. The cases 
      - ``chop``, ``supply_step``, ``startup``, ``stb`` and ``line`` at every corner, ``ripple_mismatch`` (20
        samples), the fault ``zero_resistor_to_ground``, ``make crossings`` (which runs ``model`` too); records in
        ``doc/design_failures.rst``.
+
+Review of the release
+=====================
+
+The released design was read by one reviewer with the specification, the plan, the netlists, the benches and the
+records, and each finding was then run here on the landed design. The numbers below are the review's own
+(findings 17 to 23, and 26 and 27 of the review of the plan's later sections that followed it), so they do not
+continue the table above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 17
+     - ``.ci/run`` on a clean clone of c4b2026 took 15,206 s of CPU, about 127 minutes on a 2-core machine
+       against CI's 120. The held-clock start-ups, the chopped runs, the chopped start-up and ``vout`` took 80 %.
+     - high
+     - Cheaper benches with every row, sample, corner, fault and gate kept: chopped runs of 25 us read from
+       VBG's period means, start-ups that end five chop periods after settling, held start-ups at 100 ns steps
+       after a finely stepped ramp, the chopped transients at ngspice's own charge tolerance, ``vout`` in 15 C
+       steps with phase 2 solved from phase 1's point. Each route and its figures are in
+       ``doc/design_failures.rst``.
+     - CPU of the clean-clone ``.ci/run`` and each bench's share, in the README's ledger.
+   * - 18
+     - Unloaded, which the pins allow, the filter's time constant falls by a quarter and a supply step at
+       slow_cold moves VREF by 3.43 mV against the 3 mV row.
+     - high
+     - C_F of 73.5 pF, so it dominates the 0 to 10 pF range. ``supply_step`` runs with VREF unloaded.
+     - ``supply_step_vref``, ``supply_step_run`` and ``supply_step_final`` at every corner, unloaded: 1.14, 1.46
+       and 0.97 mV at tt, slow_cold and fast_hot.
+   * - 19
+     - Unloaded, the worst of 20 samples at fast_hot has 2.60 mV of ripple, while the mismatch row runs only at
+       tt into 10 pF.
+     - medium
+     - The same C_F. The worst sample at fast_hot, unloaded, falls to 1.01 mV.
+     - ``make ripple-unloaded`` over 20 samples at each corner, recorded in ``doc/ripple_unloaded.rst``; the own
+       row ``ripple_mismatch_trimmed`` (1.2 mV into 10 pF at tt, 0.69 mV for sample 6).
+   * - 20
+     - The headline took its deviation over the three sign-off corners only, where the HBT and resistor corners
+       move together. bcs resistors with wcs bipolars already read +12.2 mV at 27 C.
+     - medium
+     - The headline takes the largest deviation over the corners and the nine combinations of the kit's HBT and
+       resistor corners with tt MOS, plus three sigma at the wider temperature end, and names the case that sets
+       it (bcs resistors with wcs bipolars, 125 C, 3.6 V).
+     - ``make process-combinations``, recorded in ``doc/process_combinations.rst``; the README and the datasheet.
+   * - 21
+     - The start-up circuit has a half-released DC point at fast_hot (RUN 1.44 V, ARMED 1.67 V, DECIDE 0.40 V,
+       95.6 uA, VBG 1.2071 V), argued to be a second stable state that no bench reaches.
+     - checked, not a fault
+     - Forced there by node guesses, the point solves by plain Newton and holds for 100 us undisturbed, because
+       ngspice's transient has no noise. A current of 0.2 nA for 1 us into ARMED in either direction takes it to
+       the released state (RUN 3.6 V, 0.734 uA), with RUN past 0.9 of VDD 0.93 us and 37 ns after the kick
+       starts, so it is a saddle. A second half-released solution (RUN 1.106 V, HOLD 3.18 V) is the metastable
+       point that the DC benches already guard against; both come from the moment when ARMED and HOLD are both
+       part way and both drag pairs conduct.
+     - ``make saddle`` (``benches/saddle.sp``, ``crossings/saddle.toml``) at fast_hot.
+   * - 22
+     - The chopped-run figure against the DC average was read 30 to 60 us after an .ic at the DC average, inside
+       the filter's settling, and gave about 0.88 of the true shift.
+     - low
+     - The chopped mean comes from VBG's period means, where VREF is heading, since VREF has no DC load.
+     - ``tests/test_measure.py`` (a filtered square of known shift read after half its settling);
+       ``chopped_confirms_dc`` at every corner.
+   * - 23
+     - Four mechanical repeats: the guess refresh written out four times, stb's two copied phase blocks, a
+       hand-set reltol in ``chop.sp`` and ``supply_step.sp`` that a second solver set never reached, and the
+       model's own copy of the temperature steps.
+     - low
+     - ``guess_refresh.sp`` takes the plot's last point itself; ``stb.sp`` loops over the phases;
+       ``tran_solver.sp`` sets the transients back to the configuration's reltol; the model's amplifier run
+       includes ``temp_steps.sp``.
+     - ``chop`` at tt with ``-D solver="reltol=1e-5 itl1=500 itl2=500"`` logs 'transient reltol 1E-05';
+       ``stb`` at fast_hot gives the release's figures (70.06 degrees, 87.36 dB); ``model`` at tt and slow_cold
+       gives 0.179 and 0.150 mV as before; ``tests/test_model.py``.
+   * - 26
+     - The CPU budget of 7,200 s could not be reached with the cuts named then (about 9,000 s), and the
+       curvature, trim and wake benches and eight more extractions are still to come.
+     - high
+     - Budgets of 8,500 s now, 9,000 s with the curvature branch and 11,000 s as a ceiling, with each bench's
+       measured cost kept as a ledger.
+     - The README's CPU ledger of the clean-clone ``.ci/run``.
+   * - 27
+     - A larger C_F blinds the chop bench: with VREF started at the DC average, a true chopped-mean shift reads
+       as about half, and the periods of a 60 us window may never agree, so the row fails falsely.
+     - medium
+     - The chopped mean and its difference from the DC average come from VBG's period means, which settle in
+       microseconds, and the ripple from VREF with its remaining drift removed.
+     - ``tests/test_measure.py`` (the ripple of a drifting filter is its steady swing, in both signs of the
+       drift); ``chopped_confirms_dc`` and ``ripple`` at every corner with C_F of 73.5 pF.
