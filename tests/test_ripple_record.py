@@ -55,14 +55,20 @@ def test_runs_with_a_set_parameter_are_found_and_one_is_needed(tmp_path):
         ripple_record.corner_runs(tmp_path, "fast_hot", 1)
 
 
-def test_a_garbled_or_fallen_back_run_fails(tmp_path):
+def test_a_garbled_or_fallen_back_run_is_a_listed_miss(tmp_path):
     write_run(tmp_path / "tt_sample_1", 0.5, fell_back=True)
-    with pytest.raises(MeasureError, match="fallback"):
-        ripple_record.corner_runs(tmp_path, "tt", 1)
-    write_run(tmp_path / "x" / "tt_sample_1", 0.5)
-    (tmp_path / "x" / "tt_sample_1" / "post.log").write_text("ripple_mv = nan\n")
-    with pytest.raises(MeasureError):
-        ripple_record.corner_runs(tmp_path / "x", "tt", 1)
+    write_run(tmp_path / "tt_sample_2", 0.4)
+    write_run(tmp_path / "tt_sample_3", 0.3)
+    (tmp_path / "tt_sample_3" / "post.log").write_text("ripple_mv = nan\n")
+    runs = ripple_record.corner_runs(tmp_path, "tt", 3)
+    assert "fallback" in runs[0]["failed"] and "failed" in runs[2] and runs[1]["ripple_mv"] == 0.4
+    figures = ripple_record.summary(runs)
+    assert figures["worst_mv"] == 0.4 and figures["worst_sample"] == 2
+    assert [index for index, _ in figures["failed"]] == [1, 3]
+    text = ripple_record.record(tmp_path, "run r", corners=("tt",), samples=3)
+    assert "     - missed" in text and "tt, sample 1:" in text and "tt, sample 3:" in text
+    with pytest.raises(MeasureError, match="no sample"):
+        ripple_record.summary(runs[:1])
 
 
 def test_main_writes_nothing_on_a_failure(tmp_path, capsys):

@@ -33,7 +33,7 @@ datasheet is `doc/datasheet.md`.
 | VSS | ground | substrate and emitters |
 | CLK | input | chop clock, 200 kHz, swings VSS to VDD; held low the chopper stays in phase 1, held high in phase 2 |
 | TRIM[3:0] | static inputs | R2 tap select, binary; code 1000 is the untrimmed value of every figure |
-| VREF | output | filtered reference, for up to 10 pF; driven through the filter's half megohm, so a DC or sampled load needs a buffer (output resistance at each corner in the datasheet) |
+| VREF | output | filtered reference, for any load from 0 to 10 pF; driven through the filter's half megohm, so a DC or sampled load needs a buffer (output resistance at each corner in the datasheet) |
 | VBG | test output | amplifier output before the filter, carries the chop ripple, not to be loaded |
 
 ## Results
@@ -234,8 +234,11 @@ of every row over the corners and the mismatch samples is `make signoff`, and `.
 `signoff run` on both configurations, `signoff/wisref.toml` (kind models, every locked row) and
 `signoff/wisref_core.toml` (kind analog, the drawn core's DRC, LVS and own rows), from a clean clone.
 `make datasheet RUN=<commit>` writes `doc/datasheet.md` and its plots from the last sign-off runs in build/signoff.
-`make crossings`, `make mismatch-split`, `make solver-check` and `make model-records` are longer runs outside CI whose results are
-recorded in `doc/` and `model/records/`. CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
+`make crossings`, `make mismatch-split`, `make solver-check`, `make model-records`, `make ripple-unloaded` (the chopped
+ripple with VREF unloaded over 20 samples at each corner), `make process-combinations` (vout, tempco and line at the
+nine combinations of the kit's resistor and HBT corners) and `make saddle` (the start-up circuit held on its
+half-released point) are longer runs outside CI whose results are recorded in `doc/` and `model/records/`.
+`make datasheet` reads the process-combination run as well (`PROCESS_RUN=<commit>`). CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
 
 The project needs the `signoff` command of this machine, which judges the benches against the locked limits. Only
 its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failing item is on the pending list in
