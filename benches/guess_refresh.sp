@@ -1,6 +1,5 @@
 * Sets every analog guess of nodeset.sp from the current plot, at its last point, or at the point that $point
-* indexes where the caller sets it ("[0]" for the first point of a sweep). A caller that sets keep_floating leaves
-* the guesses of the start-up cell's floating nodes as they are. Both variables are unset again.
+* indexes where the caller sets it ("[0]" for the first point of a sweep), which is then unset
 if $?point = 0
   let last = length(v(vref)) - 1
   set point = "[$&last]"
@@ -13,15 +12,9 @@ foreach node vcore vc
   let guess = v(xdut.xbody.xcore.$node)$point
   alterparam guess_xcore_$node = $&guess
 end
-foreach node base thresh top mid1 mid2 mid3 pgate mirror tail emit
+foreach node base thresh top mid1 mid2 mid3 pgate mirror tail emit split1 split3
   let guess = v(xdut.xbody.xstart.$node)$point
   alterparam guess_xstart_$node = $&guess
-end
-if $?keep_floating = 0
-  foreach node split1 split3
-    let guess = v(xdut.xbody.xstart.$node)$point
-    alterparam guess_xstart_$node = $&guess
-  end
 end
 foreach node out1 ng casc c1 c2 tail pbias
   let guess = v(xdut.xbody.xamp.$node)$point
@@ -30,4 +23,3 @@ end
 let guess = v(vbg)$point
 alterparam guess_top_vbg = $&guess
 unset point
-unset keep_floating

@@ -10,17 +10,6 @@ set p1plot = $curplot
 let last = length(v(vref)) - 1
 let first = v(vref)[last]
 let run_first = v(xdut.xbody.run)[last] / v(vdd)[last]
-
-* PHASE 2 FROM PHASE 1'S POINT
-* In the mismatch samples gmin stepping from the fixed guesses took most of each phase's solve, so phase 2 starts
-* from phase 1's point at 25 C, which differs from its own by millivolts, unless that point is the metastable one.
-* SPLIT1 and SPLIT3 keep their fixed guesses: they float between switches that are off, and at slow_cold their
-* values from phase 1 sent phase 2 through failed gmin and source stepping onto the transient fallback.
-if run_first >= 0.9
-  set point = "[0]"
-  set keep_floating
-  .include guess_refresh.sp
-end
 alterparam chopphase=1
 reset
 dc temp 25 $&corner $&step

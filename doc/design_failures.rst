@@ -394,11 +394,12 @@ Sign-off over its CPU budget
   heading, so the run need not wait for the filter's tail.
 - ``vout`` in 15 C steps instead of 5 C: the spread at tt, slow_cold and fast_hot stayed at 2.94, 2.28 and
   3.92 mV. Most of each run is the gmin stepping of the first point at 25 C, not the sweep.
-- Phase 2 from phase 1's point: solving phase 2 from guesses set to phase 1's point at 25 C saved the second
-  gmin stepping in about half of the mismatch samples (2.2 s instead of 13 s for fast_hot sample 18). With the
-  start-up cell's floating SPLIT1 and SPLIT3 refreshed too, the nominal run at slow_cold hit a singular matrix,
-  failed gmin and source stepping and took the transient fallback (phase 2 at 0.183 V). Those two nodes keep
-  their fixed guesses, and the run solved.
+- Dropped: solving phase 2 from guesses set to phase 1's point at 25 C. It saved the second gmin stepping in
+  about half of the mismatch samples (2.2 s instead of 13 s for fast_hot sample 18), but with the start-up
+  cell's floating SPLIT1 and SPLIT3 refreshed too, the nominal run at slow_cold hit a singular matrix, failed gmin
+  and source stepping and took the transient fallback (phase 2 at 0.183 V), and with those two nodes left at
+  their fixed guesses, slow_cold sample 4 of the unloaded chop runs failed the same way. Both phases start from
+  the fixed guesses again.
 - Dropped: KLU as the sparse solver, which refused the benches' nodesets ('KLU mode cannot create a new
   element').
 - Runs: ``signoff sim`` of ``chop`` at tt with 20 samples, ``startup_hold`` at slow_cold with 20 samples, ``vout``
