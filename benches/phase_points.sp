@@ -3,7 +3,7 @@
 * DC sweep to the corner's temperature. Solved at -40 C or 125 C directly, mismatch samples needed gmin
 * stepping, which ran for minutes or ended on the start-up circuit's metastable point. The deck sets
 * .param celsius=25, so that the guesses of nodeset.sp are those of 25 C, and starts in phase 1 (chopphase=0).
-let stride = 15
+let stride = 5
 .include temp_steps.sp
 dc temp 25 $&corner $&step
 set p1plot = $curplot

@@ -22,19 +22,14 @@ XRF_18 rf_17 rf_18 VSS rppd w=1u l=97u b=0
 XRF_19 rf_18 rf_19 VSS rppd w=1u l=97u b=0
 XRF_20 rf_19 VREF VSS rppd w=1u l=97u b=0
 
-* C_F, 73.5 pF in ten plates
+* C_F, 73.5 pF in four plates
 * The pins allow any load from 0 to 10 pF, so C_F dominates it: tau is 37 us unloaded and 42 us with 10 pF at tt.
 * At fast_hot the worst mismatch sample chops VBG by about 29 mV, and tau of 30 us or more, unloaded, keeps
-* that sample's ripple under 1.2 mV.
-XCF_1 VREF VSS cap_cmim w=70u l=70u
-XCF_2 VREF VSS cap_cmim w=70u l=70u
-XCF_3 VREF VSS cap_cmim w=70u l=70u
-XCF_4 VREF VSS cap_cmim w=70u l=70u
-XCF_5 VREF VSS cap_cmim w=70u l=70u
-XCF_6 VREF VSS cap_cmim w=70u l=70u
-XCF_7 VREF VSS cap_cmim w=70u l=70u
-XCF_8 VREF VSS cap_cmim w=70u l=70u
-XCF_9 VREF VSS cap_cmim w=70u l=70u
-XCF_10 VREF VSS cap_cmim w=70u l=70u
+* that sample's ripple under 1.2 mV. Four large plates rather than ten of 70 um: each plate adds a node behind
+* its 55 mohm series resistor, and with ten the DC solves at slow_cold fell back on the transient operating point.
+XCF_1 VREF VSS cap_cmim w=110.7u l=110.7u
+XCF_2 VREF VSS cap_cmim w=110.7u l=110.7u
+XCF_3 VREF VSS cap_cmim w=110.7u l=110.7u
+XCF_4 VREF VSS cap_cmim w=110.7u l=110.7u
 
 .ends wisref_filter

@@ -392,8 +392,11 @@ Sign-off over its CPU budget
 - Every start-up run now ends five chop periods after VREF has come within 0.8 % of VBG
   (``benches/settled_stop.sp``), and the settling time is judged against VBG's last period, where VREF is
   heading, so the run need not wait for the filter's tail.
-- ``vout`` in 15 C steps instead of 5 C: the spread at tt, slow_cold and fast_hot stayed at 2.94, 2.28 and
-  3.92 mV. Most of each run is the gmin stepping of the first point at 25 C, not the sweep.
+- Dropped: the frozen phases followed in 15 C steps instead of 5 C. The spread of ``vout`` stayed at 2.94, 2.28
+  and 3.92 mV at tt, slow_cold and fast_hot, but in the clean-clone run ``stb`` at slow_cold started its AC
+  point from guesses 1 uV away from those of the 5 C path, and Newton wandered in gmin stepping for over 26
+  minutes; with 5 C steps it solved directly. Most of each ``vout`` run is the gmin stepping of its first
+  point at 25 C anyway, not the sweep.
 - Dropped: solving phase 2 from guesses set to phase 1's point at 25 C. It saved the second gmin stepping in
   about half of the mismatch samples (2.2 s instead of 13 s for fast_hot sample 18), but with the start-up
   cell's floating SPLIT1 and SPLIT3 refreshed too, the nominal run at slow_cold hit a singular matrix, failed gmin
@@ -414,10 +417,16 @@ VREF unloaded
   20 samples at fast_hot reached 2.60 mV.
 - Cause: C_F of 29.4 pF was only three times the largest load, and the worst sample at fast_hot chops VBG by
   28.7 mV (the two frozen phases' VOUT differ by that much).
-- Fix: C_F of 73.5 pF in ten plates, with R_F unchanged, so tau is 37 us unloaded and 42 us into 10 pF at tt.
-  Unloaded, the supply steps move VREF by 1.14, 1.46 and 0.97 mV at tt, slow_cold and fast_hot, and the worst
-  sample at fast_hot has 1.01 mV of ripple (sample 6). The price is start-up time: 196.9 us chopped at tt,
-  165.2 us at fast_hot and 233.8 us with the clock held at slow_cold (237.1 us for the slowest sample), against
-  the 300 us row.
+- Fix: C_F of 73.5 pF, with R_F unchanged, so tau is 37 us unloaded and 42 us into 10 pF at tt. In a first cut
+  of ten plates of 70 um, unloaded, the supply steps moved VREF by 1.14, 1.46 and 0.97 mV at tt, slow_cold and
+  fast_hot, and the worst sample at fast_hot had 1.01 mV of ripple (sample 6). The price is start-up time:
+  196.9 us chopped at tt, 165.2 us at fast_hot and 233.8 us with the clock held at slow_cold (237.1 us for the
+  slowest sample), against the 300 us row.
+- Ten plates failed the DC solves: each kit plate adds a node behind its 55 mohm series resistor, and in the
+  clean-clone run ``line`` and ``chop`` at slow_cold and two ``vout`` samples there fell back on the transient
+  operating point (``line`` at slow_cold solved with the same netlist cut to four plates). Guesses for the
+  filter's inner nodes mended ``stb`` but not ``line`` or ``chop``. C_F is now four plates of 110.7 um, so the
+  DC matrices are those of the released filter, and ``line``, ``chop`` and ``stb`` at slow_cold solved as
+  before (0.0181 mV/V, 73.3 degrees).
 - Not tried: a lower per-phase offset (a larger input pair or mirror). It would move the amplifier's gain,
   phase margin and noise rows, which the filter leaves as they were (70.06 degrees and 87.36 dB at fast_hot).

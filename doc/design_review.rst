@@ -303,8 +303,8 @@ continue the table above.
      - high
      - Cheaper benches with every row, sample, corner, fault and gate kept: chopped runs of 25 us read from
        VBG's period means, start-ups that end five chop periods after settling, held start-ups at 100 ns steps
-       after a finely stepped ramp, the chopped transients at ngspice's own charge tolerance, the frozen phases
-       followed in 15 C steps. Each route and its figures are in ``doc/design_failures.rst``.
+       after a finely stepped ramp, and the chopped transients at ngspice's own charge tolerance. Each route and
+       its figures are in ``doc/design_failures.rst``.
      - CPU of the clean-clone ``.ci/run`` and each bench's share, in the README's ledger.
    * - 18
      - Unloaded, which the pins allow, the filter's time constant falls by a quarter and a supply step at
