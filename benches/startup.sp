@@ -2,7 +2,11 @@ WISREF start-up from a 10 us supply ramp, chopping
 .param vdd=3.3
 .include ../circuits/wisref.sp
 .include fixture.sp
-VDD vdd 0 PWL(0 0 10u {vdd})
+* 10 US SUPPLY RAMP
+* Steps of 20 ns or less through the ramp and the release, as in the held start-ups. With the plain ramp at ngspice's
+* own 1e-14 C the run at tt stopped mid-ramp with 'timestep too small' at a core bipolar.
+.include ramp_fine.sp
+.option chgtol=1e-16
 
 * 200 KHZ CLOCK FROM THE RAMPING SUPPLY
 VCK ckdrive 0 PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)

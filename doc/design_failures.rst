@@ -380,8 +380,11 @@ Sign-off over its CPU budget
 - Charge tolerance: the configuration's ``chgtol=1e-16`` made the solver take about 270 steps under 0.1 ns at
   every clock edge. At ngspice's own 1e-14 C the 25 us chopped run at tt took 1,963 time points and 9,116
   iterations instead of 4,031 and 16,228, and its figures moved by 0.85 uV (mean), 0.06 uV (ripple) and 3 nA
-  (supply current). All 20 chopped samples at tt, the chopped start-ups at every corner and the supply steps
-  at every corner then ran through.
+  (supply current). All 20 chopped samples at tt and the supply steps at every corner then ran through. The
+  chopped start-up at tt ran through too with C_F in ten plates, but with four plates it stopped mid-ramp
+  with 'timestep too small' at a core bipolar in the clean-clone run, so ``startup`` takes the finely stepped
+  ramp and 1e-16 C of the held start-ups below (196.85, 233.43 and 165.17 us at tt, slow_cold and fast_hot, at
+  373, 455 and 280 s of CPU).
 - Held-clock start-ups: 100 ns steps instead of 20 ns gave 112.09 us at slow_cold against 112.1 us before the
   filter changed, a quarter of the CPU. Over the 20 samples at slow_cold, three (5, 7 and 18) then stopped
   mid-ramp with 'timestep too small' at a core bipolar at 1e-14 C, and one (4) at 1e-16 C. The ramp is now a

@@ -253,8 +253,8 @@ its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every faili
 | `model/` | the error and noise model, its bench and its records |
 | `rtl/`, `flow/` | the control logic and its stock OpenROAD flow script |
 | `layout/` | the KLayout script of the drawn core, its extraction as simulated, and the rule-margin script |
-| `crossings/` | the configuration of the crossings that `make crossings` runs outside CI |
-| `benches/` | ngspice decks, one a figure group, `measure.py`, which turns their data into figures, and the logic's testbenches in `benches/logic/` |
+| `crossings/` | the configurations that runs outside CI use: the crossings (`make crossings`), the nine process combinations (`make process-combinations`) and the start-up circuit's half-released point (`make saddle`) |
+| `benches/` | ngspice decks, one a figure group, `measure.py`, which turns their data into figures, the record scripts of the runs outside CI (`ripple_record.py`, `process_record.py`, `mismatch_split.py`, `solver_check.py`), `ramp_fine.py`, which types out the held start-up's supply ramp, and the logic's testbenches in `benches/logic/` |
 | `signoff/` | the two configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | pytest checks of the measurement, sizing and layout scripts; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
 | `doc/` | the datasheet and its generator, the design review tables, the notes on design failures, the model, the crossings, the mismatch split and the layout picture |
