@@ -318,7 +318,9 @@ continue the table above.
        tt into 10 pF.
      - medium
      - The same C_F. The worst sample at fast_hot, unloaded, falls to 1.01 mV.
-     - ``make ripple-unloaded`` over 20 samples at each corner, recorded in ``doc/ripple_unloaded.rst``; the own
+     - ``make ripple-unloaded`` over 20 samples at each corner, run eb82997, recorded in
+       ``doc/ripple_unloaded.rst``: worst 0.781, 0.578 and 1.009 mV at tt, slow_cold and fast_hot (sample 6 each);
+       slow_cold sample 13 gave no figure (transient fallback at the run's start, on the pending list). The own
        row ``ripple_mismatch_trimmed`` (1.2 mV into 10 pF at tt, 0.69 mV for sample 6).
    * - 20
      - The headline took its deviation over the three sign-off corners only, where the HBT and resistor corners
@@ -338,7 +340,8 @@ continue the table above.
        starts, so it is a saddle. A second half-released solution (RUN 1.106 V, HOLD 3.18 V) is the metastable
        point that the DC benches already guard against; both come from the moment when ARMED and HOLD are both
        part way and both drag pairs conduct.
-     - ``make saddle`` (``benches/saddle.sp``, ``crossings/saddle.toml``) at fast_hot.
+     - ``make saddle`` (``benches/saddle.sp``, ``crossings/saddle.toml``) at fast_hot, run eb82997 on
+       2026-12-26 (the same figures as at c4b2026).
    * - 22
      - The chopped-run figure against the DC average was read 30 to 60 us after an .ic at the DC average, inside
        the filter's settling, and gave about 0.88 of the true shift.

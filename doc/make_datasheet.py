@@ -621,7 +621,7 @@ def figure_ripple(run, gaps):
     except MissingInput as error:
         gaps.append(f"chop ripple of the samples: {error}")
 
-    figure, axes = new_figure("Chop ripple at VREF, settled periods", "time (us)", "VREF - mean (mV)")
+    figure, axes = new_figure("Chop ripple at VREF, settled periods", "time (us)", "VREF less its drift (mV)")
     for index, (label, (times, vref, ripple)) in enumerate(curves.items()):
         axes.plot(times * 1e6, vref * 1e3, color=corner_color(label, index), label=f"{label}, {ripple:.3g} mV p-p")
     axes.legend()

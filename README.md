@@ -38,26 +38,31 @@ datasheet is `doc/datasheet.md`.
 
 ## Results
 
-**Untrimmed accuracy: ±20.3 mV, ±1.67 % of the nominal 1.2136 V** (tt, 27 C, 3.3 V), over the three corners, -40 to
-125 C and 2.7 to 3.6 V. It is the largest deviation from the nominal, +8.48 mV (slow_cold, 125 C, 3.6 V, from the
-corner's temperature and supply sweeps), plus three sigma of VOUT at that temperature end, 11.77 mV (the row
-`vout_sigma_ends`, 20 mismatch samples at fast_hot, 125 C), both on the extracted core in the release run below. The
-model's own spread at tt gives three sigma of 9.99 mV from its resistor and bipolar terms. The datasheet
-(`doc/datasheet.md`) gives the parts of this figure first.
+**Untrimmed accuracy: ±27.4 mV, ±2.26 % of the nominal 1.2136 V** (tt, 27 C, 3.3 V), over -40 to 125 C, 2.7 to
+3.6 V, the three sign-off corners and the nine combinations of the kit's resistor and HBT corners with tt MOS. It
+is the largest deviation from the nominal, +15.67 mV, which bcs resistors with wcs bipolars set at 125 C and 3.6 V
+(`make process-combinations`, run eb82997, recorded in `doc/process_combinations.rst`), plus three sigma of VOUT
+at the wider temperature end, 11.77 mV (the row `vout_sigma_ends`, 20 mismatch samples at fast_hot, 125 C), both on
+the extracted core. Over the sign-off corners alone the largest deviation is +8.48 mV (slow_cold, 125 C, 3.6 V),
+which gave the ±20.3 mV of the first release. The model's own spread at tt gives three sigma of 9.99 mV from its
+resistor and bipolar terms. The datasheet (`doc/datasheet.md`) gives the parts of this figure first.
 
-All figures below come from the release run: `signoff run signoff/wisref.toml --release` and
-`signoff run signoff/wisref_core.toml --release` on a clean clone of commit ff8a4b3 beside a copy of the shared
-folder, with an empty HOME (fixed seeds, 2026-12-26). **Both ended SIGNOFF PASS**, with every row of the
-specification and every own row met and every planted fault caught (49 of 49 rows and 3 of 3 faults in
-`signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`). The two runs took
-1791 s of wall time on 8 cores (a short model run outside them shared the cores for its first 2 minutes). The
-commits after ff8a4b3 changed the documents, the crossings' record and the model's amplifier run, whose step point
-is now reached by a sweep so that the model also solves at the ff_cold crossing (see `doc/design_failures.rst`);
-`.ci/run` runs every row again at the last commit: on a clean clone of 3908270 beside a copy of the shared
-folder, with an empty HOME, it exited 0 in 1915 s of wall time on 8 cores (both configurations SIGNOFF PASS, 177
-tests passed), about 2 minutes over the 30 minutes aimed at; startup_hold, chop, startup and vout take 80 % of its
-12,600 s of CPU. On a clean clone of ec8ba46 (the benches' temperature steps in one script, the pending list
-completed) it exited 0 in 1744 s with the same verdicts and no log on ngspice's transient fallback.
+All figures below come from `.ci/run` on a clean clone of commit eb82997 beside a copy of the shared folder, with
+an empty HOME (fixed seeds, 2026-12-26), which runs every row. **Both configurations ended SIGNOFF PASS**, with
+every row of the specification and every own row met and every planted fault caught (50 of 50 rows and 3 of 3
+faults in `signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`); 209 tests
+passed. It took 8,324 s of CPU and 21 min 33 s of wall time on 8 cores, and no log of it shows ngspice's transient
+fallback. The released design before it (ff8a4b3) had passed `signoff run --release` on both configurations.
+
+The chopped figures are now read the way the circuit settles. VREF carries no DC load, so its final mean is VBG's
+mean over a chop period, which settles within microseconds: the chopped mean and its difference from the DC
+average come from VBG's period means, and the ripple from VREF with the filter's remaining drift removed. The old
+reading from VREF over ten periods took the filter's drift for ripple (0.213 mV where the ripple is 0.025 mV at tt)
+and read 0.88 of the chopped mean's shift. Every start-up run ends five chop periods after VREF comes within 0.8 %
+of VBG, and its settling is judged against VBG's last period, so the final VREF figures are read before the
+filter's tail has gone (they lie within 1 % of the final value). The filter capacitor grew from 29.4 to 73.5 pF so
+that it dominates any load from 0 to 10 pF, which doubles the start-up time (233 us at slow_cold against the 300 us
+row) and halves the ripple and the supply-step moves; the supply steps are judged with VREF unloaded.
 
 In `signoff/wisref.toml` the core is simulated from its extracted layout and the other blocks from their
 schematics, so "extracted core" below means exactly that. The worst value over the corners tt, slow_cold and
@@ -71,14 +76,14 @@ a log.
 | box temperature coefficient, -40 to 125 C | at most 60 ppm/C | 20.73 ppm/C (7.66 at tt) | slow_cold | extracted core |
 | sigma of VOUT, 20 mismatch samples at 27 C | at most 5 mV | 2.94 mV | tt | extracted core |
 | line regulation, 2.7 to 3.6 V | at most 3 mV/V | 0.0338 mV/V | tt | extracted core |
-| chop ripple at VREF | at most 3 mV | 0.240 mV | slow_cold | extracted core |
-| chop ripple, 20 mismatch samples | at most 3 mV | 1.583 mV | tt, sample 6 | extracted core |
-| start-up to 1% after a 10 us ramp, chopping | at most 300 us | 111.7 us | slow_cold | extracted core |
+| chop ripple at VREF, the filter's drift removed | at most 3 mV | 0.0142 mV (0.0119 at tt) | fast_hot | extracted core |
+| chop ripple, 20 mismatch samples | at most 3 mV | 0.687 mV | tt, sample 6 | extracted core |
+| start-up to 1% after a 10 us ramp, chopping | at most 300 us | 233.4 us (196.8 at tt, 165.2 at fast_hot) | slow_cold | extracted core |
 | supply current at 3.3 V, 27 C | at most 60 uA | 49.4 uA | tt | extracted core |
-| phase margin, phase 1 and phase 2 | at least 55 deg | 70.1 deg (70.7 at tt) | fast_hot | extracted core |
-| chopped mean VREF at tt | 1.14 to 1.26 V | 1.2134 V | tt | extracted core |
-| chopped mean VREF at every corner | 1.14 to 1.26 V | 1.2069 to 1.2176 V | fast_hot, slow_cold | extracted core |
-| chopped mean against the DC average | at most 2 mV | 0.334 mV | slow_cold | extracted core |
+| phase margin, phase 1 and phase 2 | at least 55 deg | 70.06 deg (70.72 at tt) | fast_hot | extracted core |
+| chopped mean VREF at tt | 1.14 to 1.26 V | 1.2133 V | tt | extracted core |
+| chopped mean VREF at every corner | 1.14 to 1.26 V | 1.2068 to 1.2175 V | fast_hot, slow_cold | extracted core |
+| chopped mean against the DC average | at most 2 mV | 0.446 mV | slow_cold | extracted core |
 | model against transistors, -40 to 125 C | at most 1.5 mV | 0.179 mV | tt | model against extracted core |
 | control logic testbench | 0 failures | 0 | RTL | Icarus |
 | control logic reset test | 0 unknown outputs | 0 | RTL | Icarus |
@@ -86,13 +91,14 @@ a log.
 | control logic hold slack, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed layout (stock flow) |
 | control logic routing DRC and antenna violations | 0 | 0 | | routed layout (stock flow) |
 | temperature coefficient at tt (stretch) | at most 30 ppm/C | 7.66 ppm/C | tt | extracted core |
-| output noise at 1 kHz, thermal floor (estimate, stretch) | at most 400 nV/rtHz | 403.1 nV/rtHz (344.5 at tt), missed | fast_hot | extracted core |
+| output noise at 1 kHz, thermal floor (estimate, stretch) | at most 400 nV/rtHz | 374.2 nV/rtHz (309.3 at tt) | fast_hot | extracted core |
 
 The specification sets `vout_sigma` on the schematic; its samples ran on the same netlists as the other rows, and the
 extracted core differs from its schematic by capacitance only, which no DC point sees. The supply current follows the
 supply and the rppd corner, because the amplifier's bias is taken from VDD through an rppd resistor: 32.9 uA at
 slow_cold, 49.4 uA at tt and 62.9 uA at fast_hot (the row is set at tt only). The noise row is a stretch row, which
-gates nothing; the fifth attempt's cascoded amplifier raised the floor at fast_hot from 386.7 to 403.1 nV/rtHz.
+gates nothing; the fifth attempt's cascoded amplifier raised the floor at fast_hot from 386.7 to 403.1 nV/rtHz, and
+the larger filter capacitor (73.5 pF, corner near 4 kHz) brought it to 374.2 nV/rtHz.
 
 The project's own rows, from the design reviews:
 
@@ -104,19 +110,20 @@ The project's own rows, from the design reviews:
 | flat point of the core alone | -40 to 125 C | -39.2 to 123.8 C (15.4 at tt) | fast_hot, slow_cold | extracted core |
 | VCORE at the flat point | 0.85 to 1.0 V | 0.912 to 0.959 V | slow_cold, fast_hot | extracted core |
 | RUN over VDD at every DC point (frozen phases, sweeps of temperature and supply, from zero) | at least 0.9 | 1.0 | every corner, 60 samples | extracted core |
-| start-up with CLK held low and held high | at most 300 us | 112.1 us | slow_cold | extracted core |
-| the same, 20 mismatch samples at slow_cold | at most 300 us | 116.0 us (111.9 to 116.0) | slow_cold, sample 6 | extracted core |
-| final VREF and RUN of the chopped start-up | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2068 to 1.2175 V, RUN 0.9999 | every corner | extracted core |
-| final VREF and RUN of the held-clock start-ups | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2071 to 1.2179 V, RUN 1.0 | every corner | extracted core |
-| the same, 20 mismatch samples at slow_cold | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2037 to 1.2318 V, RUN 1.0 | slow_cold | extracted core |
-| supply steps 2.7 to 3.6 V and back (10 ns, 100 ns, 1 us), lowest RUN | at least 0.9 of VDD | 0.988 | slow_cold | extracted core |
-| supply steps, largest VREF move | at most 3 mV | 2.67 mV (1.71 to 2.67) | slow_cold | extracted core |
-| supply steps, final VREF | 1.14 to 1.26 V | 1.2068 to 1.2177 V | fast_hot, slow_cold | extracted core |
+| start-up with CLK held low and held high | at most 300 us | 233.7 us | slow_cold | extracted core |
+| the same, 20 mismatch samples at slow_cold | at most 300 us | 237.1 us (233.7 to 237.1) | slow_cold, sample 14 | extracted core |
+| final VREF and RUN of the chopped start-up, 25 us after VREF comes within 0.8 % of VBG | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.1999 to 1.2104 V, RUN 0.9999 | every corner | extracted core |
+| final VREF and RUN of the held-clock start-ups, ended the same way | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2020 to 1.2118 V, RUN 1.0 | every corner | extracted core |
+| the same, 20 mismatch samples at slow_cold | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.1976 to 1.2256 V, RUN 1.0 | slow_cold | extracted core |
+| supply steps 2.7 to 3.6 V and back (10 ns, 100 ns, 1 us), VREF unloaded, lowest RUN | at least 0.9 of VDD | 0.988 | slow_cold | extracted core |
+| supply steps, largest move of the unloaded VREF | at most 3 mV | 1.47 mV (0.97 to 1.47) | slow_cold | extracted core |
+| supply steps, final VREF | 1.14 to 1.26 V | 1.2066 to 1.2172 V | fast_hot, slow_cold | extracted core |
 | operating point from VBG = 0 | 1.14 to 1.26 V | 1.2071 to 1.2179 V | fast_hot, slow_cold | extracted core |
 | start-up circuit current after release, with RUN over VDD | at most 1 uA, RUN at least 0.9 | 0.734 uA, RUN 1.0 | fast_hot | extracted core |
 | current between the start-up circuit and VBG | at most 10 nA | 2.7e-11 nA | fast_hot | extracted core |
 | the control logic RTL chopping the reference in d_cosim, mean VREF | 1.14 to 1.26 V | 1.2133 V | tt | extracted core and RTL |
 | the same run, ready over VDD at its end (320 us after reset) | at least 0.9 | 1.0 | tt | extracted core and RTL |
+| chop ripple into 10 pF, 20 mismatch samples, inside a trimmed part's ±1.2 mV | at most 1.2 mV | 0.687 mV | tt, sample 6 | extracted core |
 | model against transistors at every corner (stretch) | at most 1.5 mV | 0.240 mV (0.150 at slow_cold) | fast_hot | model against extracted core |
 
 The amplifier's gain rows are met by the fifth attempt, a cascoded chopped mirror whose cascode gate sits on a long
@@ -136,7 +143,8 @@ Q1's 32 units spread through Q2's 256 in common centroid, one orientation, insid
 rppd units of R2A, R2B, R3, R4 and R5 interleaved in two rows with a dummy at each end, the 15 tap segments in a
 third row, a ptap ring and port labels on metal. `layout/extraction.py` turns Magic's extraction into the netlist that
 every bench simulates (selft=0 as in the schematic, shorted dummies left out, each rppd's floating body joined to VSS).
-Figures of `signoff run signoff/wisref_core.toml --release` in the release run, SIGNOFF PASS:
+Figures of `signoff run signoff/wisref_core.toml` in the CI run at eb82997, SIGNOFF PASS (the core has not changed since
+the release run at ff8a4b3, which gave the same figures with `--release`):
 
 | item | figure | source |
 |---|---|---|
@@ -153,10 +161,11 @@ Figures of `signoff run signoff/wisref_core.toml --release` in the release run, 
 `model/` fits one npn13G2 unit at the current densities of Q1 and Q2, the rppd unit and tap segment, the amplifier
 in each frozen phase, the core alone and the filter at the corner given, and solves the core's equations over
 -40 to 125 C (see `doc/model.rst`). The bench `model` compares it with a sweep of the whole reference at the same
-corner: 0.179 mV at tt, 0.150 mV at slow_cold and 0.240 mV at fast_hot in the release run. It also prints the
-mismatch spread (3.33 mV at tt, 1.03 mV of it from the resistors), the ripple and duty-cycle residual of one sigma
-of amplifier offset (0.71 mV and 112 uV per percent at tt) and the noise (641 nV/rtHz at 1 kHz against 644 from
-.noise, flicker included). `make model-records` renews the records in `model/records/` (VOUT at every trim code and temperature,
+corner: 0.179 mV at tt, 0.150 mV at slow_cold and 0.240 mV at fast_hot in the CI run at eb82997. It also prints
+the mismatch spread (3.33 mV at tt, 1.03 mV of it from the resistors), the ripple and duty-cycle residual of one
+sigma of amplifier offset (0.33 mV and 112 uV per percent at tt, with the filter's 41.8 us into 10 pF) and the noise
+(641 nV/rtHz at 1 kHz against 628 from .noise, flicker included). The records in `model/records/` predate the larger
+filter capacitor, which changes only their ripple record. `make model-records` renews the records in `model/records/` (VOUT at every trim code and temperature,
 ripple over duty cycle and clock frequency, yield against sigma), which name their run.
 
 ## Control logic
@@ -179,7 +188,7 @@ whole reference from reset until after `ready`.
 
 ## Planted faults
 
-All four are caught in the release run.
+All four are caught in the CI run at eb82997.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -190,32 +199,36 @@ All four are caught in the release run.
 
 ## Bench CPU time
 
-Each ngspice run is one thread. The CPU time of every run in the release run at ff8a4b3 was read from /proc every
-2 s while it ran and summed over the corners and samples (a run shorter than 2 s can be missed). For the command
-benches it is the CPU time of their simulations and tools; the Icarus runs of `logic` were not seen. In all,
-11,270 s, in 1791 s of wall time on 8 cores.
+CI is budgeted in CPU time (user plus system of a clean-clone `.ci/run` under `/usr/bin/time -v`), because a
+machine may have only 2 cores: at most 8,500 s now, 9,000 s once the curvature branch lands and 11,000 s, the
+ceiling, with the trim search. Each ngspice run is one thread. The ledger below gives each bench's CPU before the
+review repairs (clean clone of c4b2026, read from its run folders' times) and after them (clean clone of eb82997
+beside a copy of the shared folder, empty HOME, 2026-12-26: 8,324 s in all, 8,270 s user and 54 s system, 21 min
+33 s of wall time on 8 cores). A run's time is its folder's time from deck to log, which is its CPU time because
+every run is one thread; "the rest" is the whole run's CPU less the benches listed.
 
-| bench | runs seen | CPU seconds | longest run |
-|---|---|---|---|
-| startup_hold | 23 | 3416 | 159 s (slow_cold, sample 2) |
-| chop | 23 | 2836 | 149 s (tt, sample 10) |
-| startup | 3 | 1446 | 497 s (slow_cold) |
-| vout | 63 | 1291 | 50 s (fast_hot, sample 9) |
-| supply_step | 3 | 682 | 245 s (slow_cold) |
-| logic_chop | 1 | 523 | 523 s (tt) |
-| stb | 3 | 193 | 81 s (slow_cold) |
-| line | 3 | 180 | 80 s (slow_cold) |
-| stb, planted fault | 3 | 157 | 105 s (slow_cold) |
-| op_zero | 3 | 143 | 55 s (fast_hot) |
-| tempco | 3 | 131 | 91 s (fast_hot) |
-| model (ngspice block runs) | 8 | 118 | 79 s (fast_hot) |
-| DRC of the drawn core (KLayout) | 3 | 38 | 29 s |
-| core (drawn core's configuration) | 3 | 30 | 10 s (slow_cold) |
-| core_tc | 3 | 28 | 11 s (fast_hot) |
-| flow (OpenROAD and KLayout) | 14 | 21 | 10 s |
-| start_off | 3 | 19 | 18 s (slow_cold) |
-| model, planted fault | 3 | 17 | 16 s (tt) |
-| noise | 3 | 2 | 1 s (fast_hot) |
+| bench | runs | CPU before (s) | CPU after (s) | longest run after | what changed |
+|---|---|---|---|---|---|
+| startup_hold | 23 | about 4,900 | 1,879 | 99 s (slow_cold, sample 19) | 100 ns steps after a ramp stepped at 20 ns; ends 25 us after VREF comes within 0.8 % of VBG |
+| vout | 63 | about 1,700 | 1,555 | 73 s (fast_hot, sample 12) | none; most of a run is the gmin stepping of its first point |
+| startup | 3 | about 1,900 | 1,414 | 569 s (slow_cold) | ends 25 us after VREF comes within 0.8 % of VBG; ramp stepped at 20 ns |
+| chop | 23 | about 3,700 | 1,215 | 85 s (tt, sample 4) | 25 us instead of 60 us, read from VBG's period means; charge tolerance 1e-14 C |
+| supply_step | 3 | about 830 | 558 | 206 s (slow_cold) | charge tolerance 1e-14 C |
+| logic_chop | 1 | 745 | 378 | 378 s (tt) | charge tolerance 1e-14 C |
+| stb | 3 | | 194 | 81 s (slow_cold) | |
+| line | 3 | | 181 | 89 s (slow_cold) | |
+| op_zero | 3 | | 177 | 63 s (fast_hot) | |
+| stb under the planted fault | 3 | | 167 | 117 s (slow_cold) | |
+| tempco | 3 | | 122 | 86 s (fast_hot) | |
+| core (drawn core's configuration) | 3 | | 40 | 15 s (fast_hot) | |
+| core_tc | 3 | | 36 | 13 s (slow_cold) | |
+| start_off | 3 | | 30 | 27 s (slow_cold) | |
+| noise | 3 | | 5 | 2 s (tt) | |
+| the rest: model and its fault, logic and its fault, flow, DRC and LVS, tests, builds | | about 1,430 | 373 | | |
+| whole `.ci/run` | | 15,206 | 8,324 | | |
+
+Before the repairs the runs of stb, line, op_zero, tempco, the core's configuration, core_tc, start_off and noise
+were counted with the rest. The margin to 8,500 s is 176 s, so the next item must buy its CPU from these benches.
 
 ## Commands
 
@@ -233,12 +246,13 @@ The tests, which build the gm/ID tables first, are run with:
 of every row over the corners and the mismatch samples is `make signoff`, and `.ci/run` runs the tests and
 `signoff run` on both configurations, `signoff/wisref.toml` (kind models, every locked row) and
 `signoff/wisref_core.toml` (kind analog, the drawn core's DRC, LVS and own rows), from a clean clone.
-`make datasheet RUN=<commit>` writes `doc/datasheet.md` and its plots from the last sign-off runs in build/signoff.
+`make datasheet RUN=<commit> PROCESS_RUN=<commit>` writes `doc/datasheet.md` and its plots from the last sign-off runs
+in build/signoff and the process-combination run in build/process.
 `make crossings`, `make mismatch-split`, `make solver-check`, `make model-records`, `make ripple-unloaded` (the chopped
 ripple with VREF unloaded over 20 samples at each corner), `make process-combinations` (vout, tempco and line at the
 nine combinations of the kit's resistor and HBT corners) and `make saddle` (the start-up circuit held on its
 half-released point) are longer runs outside CI whose results are recorded in `doc/` and `model/records/`.
-`make datasheet` reads the process-combination run as well (`PROCESS_RUN=<commit>`). CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
+CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
 
 The project needs the `signoff` command of this machine, which judges the benches against the locked limits. Only
 its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every failing item is on the pending list in
