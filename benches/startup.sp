@@ -2,6 +2,7 @@ WISREF start-up from a 10 us supply ramp, chopping
 .param vdd=3.3
 .include ../circuits/wisref.sp
 .include fixture.sp
+
 * 10 US SUPPLY RAMP
 * Steps of 20 ns or less through the ramp and the release, as in the held start-ups. With the plain ramp at ngspice's
 * own 1e-14 C the run at tt stopped mid-ramp with 'timestep too small' at a core bipolar.
