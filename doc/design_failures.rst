@@ -430,6 +430,8 @@ VREF unloaded
   operating point (``line`` at slow_cold solved with the same netlist cut to four plates). Guesses for the
   filter's inner nodes mended ``stb`` but not ``line`` or ``chop``. C_F is now four plates of 110.7 um, so the
   DC matrices are those of the released filter, and ``line``, ``chop`` and ``stb`` at slow_cold solved as
-  before (0.0181 mV/V, 73.3 degrees).
+  before (0.0181 mV/V, 73.3 degrees). In the clean-clone run at eb82997 the four plates give the same figures as
+  the ten: supply steps of 1.14, 1.47 and 0.97 mV unloaded, and ``make ripple-unloaded`` a worst sample of 0.781,
+  0.578 and 1.009 mV at tt, slow_cold and fast_hot.
 - Not tried: a lower per-phase offset (a larger input pair or mirror). It would move the amplifier's gain,
   phase margin and noise rows, which the filter leaves as they were (70.06 degrees and 87.36 dB at fast_hot).
