@@ -52,7 +52,9 @@ an empty HOME (fixed seeds, 2026-12-26), which runs every row. **Both configurat
 every row of the specification and every own row met and every planted fault caught (50 of 50 rows and 3 of 3
 faults in `signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`); 209 tests
 passed. It took 8,324 s of CPU and 21 min 33 s of wall time on 8 cores, and no log of it shows ngspice's transient
-fallback. The released design before it (ff8a4b3) had passed `signoff run --release` on both configurations.
+fallback. A second clean clone, of 3791bab (documents, the pending list and a blank line in a deck changed), gave
+the same verdicts in 8,079 s of CPU and 20 min 57 s. The released design before them (ff8a4b3) had passed
+`signoff run --release` on both configurations.
 
 The chopped figures are now read the way the circuit settles. VREF carries no DC load, so its final mean is VBG's
 mean over a chop period, which settles within microseconds: the chopped mean and its difference from the DC
