@@ -35,8 +35,7 @@ def corner_runs(bench_folder, corner, samples=SAMPLES):
     for index in range(1, samples + 1):
         # signoff names a run with a set parameter CORNER_NAME_VALUE_sample_N
         found = [folder for folder in Path(bench_folder).glob(f"{corner}*_sample_{index}")
-                 if folder.is_dir() and folder.name.split("_sample_")[0].rstrip("_").startswith(corner)
-                 and folder.name.split("_sample_")[0][len(corner):len(corner) + 1] in ("", "_")]
+                 if folder.is_dir() and (folder.name.split("_sample_")[0] + "_").startswith(corner + "_")]
         if len(found) != 1:
             raise MeasureError(f"{len(found)} runs of sample {index} at {corner} in {bench_folder}, not one")
         try:
