@@ -5,7 +5,7 @@ CONFIG := signoff/wisref.toml
 CORNER ?= tt
 BENCH ?= chop
 
-.PHONY: all main tables core layout picture test signoff sim mismatch-split crossings solver-check model-records ripple-unloaded process-combinations saddle datasheet logic flow clean
+.PHONY: all main tables core layout picture test signoff sim mismatch-split crossings solver-check model-records ripple-unloaded process-combinations saddle bow-split datasheet logic flow clean
 
 all: tables layout
 
@@ -92,6 +92,12 @@ process-combinations: tables layout
 
 # Outside CI: the start-up circuit held on its half-released point at fast_hot, undisturbed and kicked both ways,
 # recorded in doc/design_review.rst
+# The bow of VOUT split into its parts at each corner (doc/bow_split.rst)
+bow-split: tables layout
+	for corner in tt slow_cold fast_hot; do \
+		signoff sim crossings/bow_split.toml model hot_leaks --corner $$corner --samples 0 --out build/bow_split/$$corner || exit 1; \
+	done
+	$(PYTHON) benches/bow_split.py build/bow_split --run "$$(git rev-parse --short HEAD), $$(date +%F)" --out doc/bow_split.rst
 saddle: tables layout
 	signoff sim crossings/saddle.toml saddle --corner fast_hot --samples 0 --out build/saddle
 

@@ -73,15 +73,16 @@ def branch_resistances(core, unit_ohms, trim_ohms, tap):
     }
 
 
-def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None):
+def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None, draws=None):
     """VBG of the core held by an amplifier that leaves VA - VB = error.
 
     VA = VBE1(I1/N1 - leak), VC = VBE2(I2/N2 - leak), each VBE with the parameters fitted at its own density, VCORE = VA + I1 R2A, VB = VCORE - I2 R2B(top),
     VB - I2 R(bottom) = VC and VBG = VCORE + R4 (I1 + I2 + VCORE/R5). `shifts` adds small changes for the
     spread and noise terms: relative resistance of a group, log of a group's saturation current, or a voltage
-    in series with a branch.
+    in series with a branch. `draws` takes currents out of VA, VC or the selected tap (a negative one feeds it).
     """
     shifts = shifts or {}
+    draws = {"va": 0.0, "vc": 0.0, "tap": 0.0, **(draws or {})}
     unit = resistance(devices["unit"], celsius)
     trim = resistance(devices["trim"], celsius)
     branch = branch_resistances(core, unit, trim, tap)
@@ -101,8 +102,8 @@ def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None):
 
     def branch_voltages(logs):
         current1, current2 = np.exp(logs)
-        junction1 = current1 / core["Q1"] - leak1
-        junction2 = current2 / core["Q2"] - leak2
+        junction1 = (current1 - draws["va"]) / core["Q1"] - leak1
+        junction2 = (current2 - draws["tap"] - draws["vc"]) / core["Q2"] - leak2
         if junction1 <= 0 or junction2 <= 0:
             return None
         va = float(vbe(bipolar1, junction1, celsius)) - nf1 * thermal * shifts.get("Q1", 0.0)
@@ -116,7 +117,7 @@ def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None):
         if found is None:
             return [1.0, 1.0]
         current1, current2, va, vb, vc, _ = found
-        return [va - vb - error, vb - current2 * branch["bottom"] - vc]
+        return [va - vb - error, vb - (current2 - draws["tap"]) * branch["bottom"] - vc]
 
     guess = np.log([6.7e-6 * core["Q1"] / 32, 1.4e-6 * core["Q2"] / 256])
     logs, info, status, message = fsolve(residual, guess, full_output=True, xtol=1e-13)
