@@ -435,3 +435,41 @@ VREF unloaded
   0.578 and 1.009 mV at tt, slow_cold and fast_hot.
 - Not tried: a lower per-phase offset (a larger input pair or mirror). It would move the amplifier's gain,
   phase margin and noise rows, which the filter leaves as they were (70.06 degrees and 87.36 dB at fast_hot).
+
+Curvature branch: gain against Q3's own resistance
+--------------------------------------------------
+
+The branch draws (VBE2 - VBE3)/R6 from the core, Q3 carrying a VBG/rppd current (x3 = -0.06, the wisref_curv
+block bench). The figures below are the model's equations with the tt block runs of the bow split (run 59ab116),
+Q2's and Q3's leakage returned, unless a transistor run is named.
+
+- Attempt 1, Q3 of 32 units at Q2's density with R6 from VC (150 kohm rule met, Z 104 kohm): Q3's own
+  resistance VT/I3 (150 kohm at 0.17 uA) dominates R6. The branch current then goes as ln(T/T0), which is
+  concave, so the bow fell only from 1.66 to 1.56 mV at the best R6. Dropped.
+- Attempt 2, R6 from a node VN ten R3 units above VC, Q3 of 32 units at 1.13 uA (6.6 times Q2's density, VN's
+  share of dVBE matching VBE3 - VBE2 at 27 C): bow 0.16 mV, but VN's transimpedance to VBG is 300 kohm, the
+  gain on an error in series with R6 is 3.0, so R6 alone puts 98 nV/rtHz at VREF and Q3's mismatch 1.4 mV.
+  Nodes near VC keep the 150 kohm but leave the same concave shape (two units up: 143 kohm, bow 1.44 mV).
+  Dropped.
+- Attempt 3, Q3 of 32 npn13G2 instances of ten emitters (320 emitters, the kit draws its 10 % area spread for
+  each instance) at Q2's density, I3 = 1.7 uA, R6 of three units from VC: model bow 0.68 mV once the counts
+  were refitted for the tilt that the branch adds (R2B 55, R4 5, R5 23, box 4.1 ppm/C). On the transistors
+  (schematic core, bow bench, commit 9c2df31 on the branch curvature-integration) the bow is 0.502 mV at tt
+  against 2.07 mV with R6 opened. The model shows the bow falling to 0.29 mV with I3 at 2.4 uA, which the
+  3 uA budget of the branch does not leave.
+- Kept for now: attempt 3, on the branch curvature-integration, not in the reference on main (see the next
+  note).
+
+Leakage replica stalls the first Newton solve
+----------------------------------------------
+
+- Seen: with the curvature branch in the reference, every operating point of the whole reference needed
+  dynamic gmin stepping, and the vout bench took 79.5 s at tt on the schematic against 5.6 s before
+  (commit 9c2df31). Over 63 runs of vout alone that is about 5,000 s of CPU, past the whole CI budget.
+- Cause, narrowed by single operating points at tt: the replica units. Two npn13G2 with collector, base and
+  emitter on VREP, held by an ideal source at 2.83 V or at 0.6 V, were enough to force gmin stepping; with
+  base and emitter on VSS as well, and with the internal substrate nodes given nodesets. Without the replica,
+  Q3, R6 and an ideal branch current converged directly. The real wisref_curv without replica units stalled
+  too, its VREP diode then floating.
+- Fix: open. The branch and the replica stay off the reference on main until the operating point solves
+  directly again, and the block and its rows are judged on their own (curv_block).

@@ -77,12 +77,14 @@ def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None, draws=None
     """VBG of the core held by an amplifier that leaves VA - VB = error.
 
     VA = VBE1(I1/N1 - leak), VC = VBE2(I2/N2 - leak), each VBE with the parameters fitted at its own density, VCORE = VA + I1 R2A, VB = VCORE - I2 R2B(top),
-    VB - I2 R(bottom) = VC and VBG = VCORE + R4 (I1 + I2 + VCORE/R5). `shifts` adds small changes for the
+    VB - I2 R(bottom) = VC and VBG = VCORE + R4 (I1 + I2 + VCORE/R5). With a curvature branch (core["R6"]),
+    R6 draws I6 = (VN - VQ3)/R6 from VN, R3_lower units above VC, and Q3 carries I3(T) = i3 (T/T0)^x3 plus I6.
+    A replica returns `returned` of each group's leakage. `shifts` adds small changes for the
     spread and noise terms: relative resistance of a group, log of a group's saturation current, or a voltage
     in series with a branch. `draws` takes currents out of VA, VC or the selected tap (a negative one feeds it).
     """
     shifts = shifts or {}
-    draws = {"va": 0.0, "vc": 0.0, "tap": 0.0, **(draws or {})}
+    draws = {"va": 0.0, "vc": 0.0, "tap": 0.0, "vn": 0.0, **(draws or {})}
     unit = resistance(devices["unit"], celsius)
     trim = resistance(devices["trim"], celsius)
     branch = branch_resistances(core, unit, trim, tap)
@@ -97,37 +99,54 @@ def solve_core(core, devices, celsius, tap=8, error=0.0, shifts=None, draws=None
     bipolar1, bipolar2 = devices["bipolar1"], devices["bipolar2"]
     nf1 = float(emission(bipolar1, celsius))
     nf2 = float(emission(bipolar2, celsius))
+    curvature = devices.get("curv") if core.get("R6") else None
+    returned = curvature.get("returned", 0.0) if curvature else 0.0
     leak1 = float(leakage(devices.get("leak1"), celsius))
-    leak2 = float(leakage(devices.get("leak2"), celsius))
+    leak2 = float(leakage(devices.get("leak2"), celsius)) * (1 - returned)
+    if curvature:
+        lower = core.get("R3_lower", 0) * unit * (1 + shifts.get("R3", 0.0))
+        r6 = core["R6"] * unit * (1 + shifts.get("R6", 0.0))
+        kelvin_ratio = (celsius + KELVIN) / (NOMINAL_C + KELVIN)
+        current3 = curvature["i3"] * kelvin_ratio ** curvature["x3"] * (1 + shifts.get("I3", 0.0))
+        leak3 = leak2
 
-    def branch_voltages(logs):
-        current1, current2 = np.exp(logs)
+    def branch_voltages(unknowns):
+        current1, current2 = np.exp(unknowns[:2])
+        current6 = unknowns[2] if curvature else 0.0
         junction1 = (current1 - draws["va"]) / core["Q1"] - leak1
-        junction2 = (current2 - draws["tap"] - draws["vc"]) / core["Q2"] - leak2
+        junction2 = (current2 - draws["tap"] - draws["vc"] - draws["vn"] - current6) / core["Q2"] - leak2
         if junction1 <= 0 or junction2 <= 0:
             return None
         va = float(vbe(bipolar1, junction1, celsius)) - nf1 * thermal * shifts.get("Q1", 0.0)
         vc = float(vbe(bipolar2, junction2, celsius)) - nf2 * thermal * shifts.get("Q2", 0.0)
         vcore = va + current1 * branch["R2A"] + shifts.get("series_a", 0.0)
         vb = vcore - current2 * branch["top"] - shifts.get("series_b", 0.0)
-        return current1, current2, va, vb, vc, vcore
+        points = {"i1": current1, "i2": current2, "i6": current6, "va": va, "vb": vb, "vc": vc, "vcore": vcore}
+        if curvature:
+            junction3 = (current3 + current6) / core["Q3"] - leak3
+            if junction3 <= 0:
+                return None
+            points["vn"] = vc + (current2 - draws["tap"] - draws["vn"] - current6) * lower
+            points["vq3"] = float(vbe(bipolar2, junction3, celsius)) - nf2 * thermal * shifts.get("Q3", 0.0)
+        return points
 
-    def residual(logs):
-        found = branch_voltages(logs)
+    def residual(unknowns):
+        found = branch_voltages(unknowns)
         if found is None:
-            return [1.0, 1.0]
-        current1, current2, va, vb, vc, _ = found
-        return [va - vb - error, vb - (current2 - draws["tap"]) * branch["bottom"] - vc]
+            return [1.0] * len(unknowns)
+        chain = found["vb"] - (found["i2"] - draws["tap"]) * branch["bottom"]
+        if not curvature:
+            return [found["va"] - found["vb"] - error, chain - found["vc"]]
+        chain += (found["i6"] + draws["vn"]) * lower
+        return [found["va"] - found["vb"] - error, chain - found["vc"], (found["vn"] - found["vq3"]) / r6 * 1e6 - found["i6"] * 1e6]
 
-    guess = np.log([6.7e-6 * core["Q1"] / 32, 1.4e-6 * core["Q2"] / 256])
-    logs, info, status, message = fsolve(residual, guess, full_output=True, xtol=1e-13)
-    found = branch_voltages(logs)
-    if status != 1 or found is None or max(abs(value) for value in residual(logs)) > 1e-9:
+    guess = list(np.log([6.7e-6 * core["Q1"] / 32, 1.4e-6 * core["Q2"] / 256])) + ([0.0] if curvature else [])
+    unknowns, info, status, message = fsolve(residual, guess, full_output=True, xtol=1e-13)
+    found = branch_voltages(unknowns)
+    if status != 1 or found is None or max(abs(value) for value in residual(unknowns)) > 1e-9:
         raise ArithmeticError(f"the core equations did not solve at {celsius} C: {message}")
-    current1, current2, va, vb, vc, vcore = found
-    vbg = vcore + (branch["R4"]) * (current1 + current2 + vcore / branch["R5"])
-    return {"vbg": vbg, "vcore": vcore, "va": va, "vb": vb, "vc": vc, "i1": current1, "i2": current2,
-            "load": current1 + current2 + vcore / branch["R5"]}
+    vbg = found["vcore"] + (branch["R4"]) * (found["i1"] + found["i2"] + found["vcore"] / branch["R5"])
+    return {**found, "vbg": vbg, "load": found["i1"] + found["i2"] + found["vcore"] / branch["R5"]}
 
 
 def vout_curve(core, devices, temperatures, amplifier_error=None, tap=8):
