@@ -454,8 +454,8 @@ Q2's and Q3's leakage returned, unless a transistor run is named.
 - Attempt 3, Q3 of 32 npn13G2 instances of ten emitters (320 emitters, the kit draws its 10 % area spread for
   each instance) at Q2's density, I3 = 1.7 uA, R6 of three units from VC: model bow 0.68 mV once the counts
   were refitted for the tilt that the branch adds (R2B 55, R4 5, R5 23, box 4.1 ppm/C). On the transistors
-  (schematic core, bow bench, commit 9c2df31 on the branch curvature-integration) the bow is 0.502 mV at tt
-  against 2.07 mV with R6 opened. The model shows the bow falling to 0.29 mV with I3 at 2.4 uA, which the
+  (schematic core, bow bench, commit 9c2df31 on the branch curvature-integration) the bow is 0.502, 0.494 and
+  0.523 mV at tt, slow_cold and fast_hot, against 2.07, 2.05 and 2.10 mV with R6 opened. The model shows the bow falling to 0.29 mV with I3 at 2.4 uA, which the
   3 uA budget of the branch does not leave.
 - Kept for now: attempt 3, on the branch curvature-integration, not in the reference on main (see the next
   note).

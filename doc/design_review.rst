@@ -375,3 +375,45 @@ continue the table above.
        microseconds, and the ripple from VREF with its remaining drift removed.
      - ``tests/test_measure.py`` (the ripple of a drifting filter is its steady swing, in both signs of the
        drift); ``chopped_confirms_dc`` and ``ripple`` at every corner with C_F of 73.5 pF.
+
+Review of the curvature correction
+==================================
+
+Findings 12 and 15 of the review of the curvature correction and the trim search were taken up with the branch
+itself. What was run for each is below; finding 12's bow row is not met on main, for the reason in the last
+column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 12
+     - The bow is a concave VT ln(T/T0) droop plus a hot-end rise from Q2's collector-substrate leakage, and a
+       correction sized for the droop alone raises it.
+     - high
+     - The split is measured first: c = -1.65 to -1.68 over -40 to 90 C, a rise of 1.72 to 2.17 mV at 125 C,
+       2.16 to 2.63 mV of it from Q2's 22.6 nA. The leakage is returned by a replica mirrored into VC and Q3,
+       and the branch is wisref_curv with Q3 of 32 ten-emitter instances at Q2's density and R6 from VC.
+       With both in the reference the bow falls to 0.49 to 0.52 mV from 2.05 to 2.10 mV with R6 opened. The
+       replica's units carry no forward current, and ngspice then needs gmin stepping for every operating point
+       (vout 79.5 s against 5.6 s a run), so the branch is not on main.
+     - ``make bow-split`` (``doc/bow_split.rst``, run 59ab116); ``curv_block`` rows at every corner (run
+       e6ac0cc); the bench ``bow`` at three corners on commit 9c2df31 of the branch ``curvature-integration``;
+       ``tests/test_bow_split.py``, ``tests/test_curv_block.py``.
+   * - 15
+     - Injected through the trim chain the branch needs R6 near 236 kohm, too much noise and gain on Q3's
+       mismatch.
+     - high
+     - R6 enters at VC (104 kohm to VBG), never through the trim tree. With 32 units of one emitter at Q2's
+       density, Q3's own resistance VT/I3 (150 kohm) dominates R6 and bends the correction the wrong way; a node
+       in R3 that lets Q3 run denser has 300 kohm to VBG and a gain of 3 on R6's noise (98 nV/rtHz). Ten-emitter
+       instances keep 32 instances, so Q3's mismatch stays that of 32 draws, while I3 = 1.7 uA lowers VT/I3 to
+       15 kohm.
+     - The model's equations with the tt block runs (``doc/design_failures.rst``, Curvature branch);
+       ``curv_block`` (I3 noise 0.55 pA/rtHz at 1 kHz, x3 -0.061). The noise bench's R6 and Q3 parts and
+       ``make mismatch-split`` with the branch as a group wait for the branch on main.

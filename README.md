@@ -136,6 +136,40 @@ crossings stays on the pending list), the mismatch spread split by device group 
 (no figure of 48 moved past its tolerance). Every open item and every part not built yet is listed with its reason
 in `signoff/pending`.
 
+## Curvature correction, in progress
+
+The bow of VOUT over -40 to 125 C (VOUT less its best straight line, peak to peak) is 1.32 to 1.46 mV on the
+extracted core. `make bow-split` splits it at each corner (`doc/bow_split.rst`, run 59ab116): the output follows
+a + b (T - T0) + c VT ln(T/T0) with c = -1.65 to -1.68 from -40 to 90 C, within 0.023 mV, and rises above that fit
+by 1.72 to 2.17 mV at 125 C. Q2's 256 units draw 22.6 nA from their collectors into the substrate there, which
+lifts VOUT by 2.16 to 2.63 mV in the model. The trim tree's junction leakage into the taps (0.17 to 0.43 nA)
+lowers it by 0.09 to 0.19 mV, the start-up circuit draws nothing measurable from VBG, and the finite gain adds
+less than 0.07 mV.
+
+The branch, `circuits/wisref_curv.sp`, forces VBG across an rppd resistor with a PMOS-input OTA and mirrors
+that current (I3 = 1.70 uA at tt) into a third bipolar group Q3 at Q2's density; R6 from VC to Q3 then draws
+(VBE2 - VBE3)/R6 from the core. The same block holds a PMOS diode for a replica of the collector-substrate
+junction (eight units with collector, base and emitter tied) and mirrors its current x31 into VC and x20 into
+Q3. On its own the block meets its rows (`curv_block`, schematic, run e6ac0cc):
+
+| figure | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| supply current (row at most 3 uA at tt) | 2.70 uA | 2.28 uA | 2.95 uA |
+| I3 | 1.705 uA | 1.568 uA | 1.853 uA |
+| x3 of I3 (row below 0.1) | -0.061 | -0.062 | -0.061 |
+| I3 with VBG at 0 V | 0.011 nA | 0 nA | 5.96 nA |
+| leakage return gains into VC and Q3 at 125 C | 31.13, 20.10 | 31.09, 20.07 | 31.24, 20.19 |
+| I3 noise at 1 kHz | 0.55 pA/rtHz | 0.47 pA/rtHz | 0.73 pA/rtHz |
+| step margin, settling of a 10 mV VBG step to 1 % | 61 deg, 9.0 us | 68 deg, 11.5 us | 66 deg, 9.7 us |
+
+With the branch and the redrawn core in the reference (commit 9c2df31 on the branch `curvature-integration`,
+schematic core, the bench `bow`) the bow falls to 0.502, 0.494 and 0.523 mV at tt, slow_cold and fast_hot,
+against 2.07, 2.05 and 2.10 mV with R6 opened and the leakage still returned. That design is not on main: the
+replica units, which carry no forward current, keep ngspice's first Newton solve from converging, so every
+operating point of the whole reference needs gmin stepping and vout takes 79.5 s a run instead of 5.6 s. The
+three routes tried and the solver failure are in `doc/design_failures.rst`, and `signoff/pending` keeps the
+branch, the bow rows and the trim search open.
+
 ## The drawn core
 
 ![Layout of wisref_core](doc/wisref_core_layout.png)
@@ -252,8 +286,8 @@ of every row over the corners and the mismatch samples is `make signoff`, and `.
 in build/signoff and the process-combination run in build/process.
 `make crossings`, `make mismatch-split`, `make solver-check`, `make model-records`, `make ripple-unloaded` (the chopped
 ripple with VREF unloaded over 20 samples at each corner), `make process-combinations` (vout, tempco and line at the
-nine combinations of the kit's resistor and HBT corners) and `make saddle` (the start-up circuit held on its
-half-released point) are longer runs outside CI whose results are recorded in `doc/` and `model/records/`.
+nine combinations of the kit's resistor and HBT corners), `make saddle` (the start-up circuit held on its
+half-released point) and `make bow-split` (the model bench and the hot leakage blocks at each corner) are longer runs outside CI whose results are recorded in `doc/` and `model/records/`.
 CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
 
 The project needs the `signoff` command of this machine, which judges the benches against the locked limits. Only
@@ -269,7 +303,7 @@ its last line SIGNOFF PASS means signed off; SIGNOFF OPEN means that every faili
 | `model/` | the error and noise model, its bench and its records |
 | `rtl/`, `flow/` | the control logic and its stock OpenROAD flow script |
 | `layout/` | the KLayout script of the drawn core, its extraction as simulated, and the rule-margin script |
-| `crossings/` | the configurations that runs outside CI use: the crossings (`make crossings`), the nine process combinations (`make process-combinations`) and the start-up circuit's half-released point (`make saddle`) |
+| `crossings/` | the configurations that runs outside CI use: the crossings (`make crossings`), the nine process combinations (`make process-combinations`), the start-up circuit's half-released point (`make saddle`) and the bow split (`make bow-split`) |
 | `benches/` | ngspice decks, one a figure group, `measure.py`, which turns their data into figures, the record scripts of the runs outside CI (`ripple_record.py`, `process_record.py`, `mismatch_split.py`, `solver_check.py`), `ramp_fine.py`, which types out the held start-up's supply ramp, and the logic's testbenches in `benches/logic/` |
 | `signoff/` | the two configurations, the locked limits (unchanged copies) and the pending list |
 | `tests/` | pytest checks of the measurement, sizing and layout scripts; `tests/cases/` holds inputs written here, `tests/faults/` the planted faults |
