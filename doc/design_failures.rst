@@ -457,8 +457,10 @@ Q2's and Q3's leakage returned, unless a transistor run is named.
   (schematic core, bow bench, commit 9c2df31 on the branch curvature-integration) the bow is 0.502, 0.494 and
   0.523 mV at tt, slow_cold and fast_hot, against 2.07, 2.05 and 2.10 mV with R6 opened. The model shows the bow falling to 0.29 mV with I3 at 2.4 uA, which the
   3 uA budget of the branch does not leave.
-- Kept for now: attempt 3, on the branch curvature-integration, not in the reference on main (see the next
-  note).
+- Kept: attempt 3, with I3 raised by a tenth to 1.87 uA (R_VI 2.6 Mohm), which the model had shown to lower
+  the bow: 0.390, 0.382 and 0.423 mV at tt, slow_cold and fast_hot on the extracted core (bow bench, branch
+  integrate2, commit cda8711), against 2.07, 2.05 and 2.07 mV with R6 opened. The branch then draws 2.91 uA
+  at tt. It is not on main (see the next note).
 
 Leakage replica stalls the first Newton solve
 ----------------------------------------------
@@ -471,5 +473,21 @@ Leakage replica stalls the first Newton solve
   base and emitter on VSS as well, and with the internal substrate nodes given nodesets. Without the replica,
   Q3, R6 and an ideal branch current converged directly. The real wisref_curv without replica units stalled
   too, its VREP diode then floating.
-- Fix: open. The branch and the replica stay off the reference on main until the operating point solves
-  directly again, and the block and its rows are judged on their own (curv_block).
+- Root cause, on one device: an npn13G2 whose intrinsic collector carries no current never meets Newton's test
+  (20,000 iterations at reltol 1e-6 or 1e-2), while one with VBE of 0.25 V or more (about 1 pA) converges in a
+  few. The kit's VBIC card reduced one parameter at a time still fails with only level 9, rci, vo and hrcf
+  left, the quasi-saturation terms of the intrinsic collector resistance, and a VBIC card of ngspice's defaults
+  converges in four iterations. ngspice's first guess puts every VBIC junction at its critical voltage (about
+  1.05 V) unless the instance is marked off, and from there such a unit never recovers.
+- Fix, on the branch integrate2 (commit cda8711): the benches mark the eight replica units off before the first
+  analysis and after every reset (benches/replica_off.sp, by name; layout/extraction.py names the extracted
+  units XQR_1 to XQR_8). The flag only moves Newton's start to zero junction voltages: the unit alone converges
+  in four iterations, and the whole reference's operating point at tt in 3.4 s with VREF at 1.20179 V, the
+  value that gmin stepping had reached.
+- Still open: a clean clone of cda8711 ran .ci/run to SIGNOFF FAIL on the models configuration (45 of 54 rows
+  passed, the drawn core's configuration passed). The core alone's flat point, from a parabola through the
+  corrected curve, lies at -242 C at fast_hot and 288 C at slow_cold (rows core_flat_point and
+  core_flat_vcore), because the branch leaves almost no curvature for a parabola to place; stb at fast_hot and
+  vout at fast_hot sample 17 fell back on the transient operating point, because guess_refresh.sp does not
+  yet carry the branch's nodes; and the planted fault trim_taps_reversed no longer applies to the new body.
+  The branch stays off main until these are met.

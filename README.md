@@ -162,13 +162,16 @@ Q3. On its own the block meets its rows (`curv_block`, schematic, run e6ac0cc):
 | I3 noise at 1 kHz | 0.55 pA/rtHz | 0.47 pA/rtHz | 0.73 pA/rtHz |
 | step margin, settling of a 10 mV VBG step to 1 % | 61 deg, 9.0 us | 68 deg, 11.5 us | 66 deg, 9.7 us |
 
-With the branch and the redrawn core in the reference (commit 9c2df31 on the branch `curvature-integration`,
-schematic core, the bench `bow`) the bow falls to 0.502, 0.494 and 0.523 mV at tt, slow_cold and fast_hot,
-against 2.07, 2.05 and 2.10 mV with R6 opened and the leakage still returned. That design is not on main: the
-replica units, which carry no forward current, keep ngspice's first Newton solve from converging, so every
-operating point of the whole reference needs gmin stepping and vout takes 79.5 s a run instead of 5.6 s. The
-three routes tried and the solver failure are in `doc/design_failures.rst`, and `signoff/pending` keeps the
-branch, the bow rows and the trim search open.
+With the branch and the redrawn core in the reference the bow falls to 0.390, 0.382 and 0.423 mV at tt,
+slow_cold and fast_hot on the extracted core, against 2.07, 2.05 and 2.07 mV with R6 opened and the leakage still
+returned (the bench `bow` on the branch `integrate2`, commit cda8711, with I3 raised to 1.87 uA). That design is
+not on main yet. Its replica units carry no collector current, from which ngspice's first Newton solve never
+converges; marking them off for the start of each operating point (`benches/replica_off.sp` on that branch)
+solves the whole reference again in 3.4 s at tt. A clean-clone `.ci/run` of cda8711 then still ended SIGNOFF
+FAIL on the models configuration: the core alone's flat point falls outside -40 to 125 C at slow_cold and
+fast_hot once the branch has taken out the curvature, two fast_hot operating points fell back on the transient
+solution, and one planted fault no longer applies. The routes tried and these failures are in
+`doc/design_failures.rst`, and `signoff/pending` keeps the branch, the bow rows and the trim search open.
 
 ## The drawn core
 
