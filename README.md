@@ -54,7 +54,10 @@ faults in `signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `sign
 passed. It took 8,324 s of CPU and 21 min 33 s of wall time on 8 cores, and no log of it shows ngspice's transient
 fallback. A second clean clone, of 3791bab (documents, the pending list and a blank line in a deck changed), gave
 the same verdicts in 8,079 s of CPU and 20 min 57 s. The released design before them (ff8a4b3) had passed
-`signoff run --release` on both configurations.
+`signoff run --release` on both configurations. The state of this README, commit 601c691, which adds the curvature branch's block and its
+two rows (`curv_supply`, `curv_exponent`) but leaves the reference as it was, gave both configurations SIGNOFF PASS
+again on a clean clone (52 of 52 rows, 3 of 3 faults; 239 tests) in 7,600 s of CPU (7,549 user and 51 system) and
+19 min 55 s of wall time on a quiet machine, with no transient fallback in any log.
 
 The chopped figures are now read the way the circuit settles. VREF carries no DC load, so its final mean is VBG's
 mean over a chop period, which settles within microseconds: the chopped mean and its difference from the DC
@@ -268,6 +271,11 @@ every run is one thread; "the rest" is the whole run's CPU less the benches list
 
 Before the repairs the runs of stb, line, op_zero, tempco, the core's configuration, core_tc, start_off and noise
 were counted with the rest. The margin to 8,500 s is 176 s, so the next item must buy its CPU from these benches.
+
+The block bench `curv_block` costs 11 s over its three runs (clean clone of 601c691, 7,600 s in all). With the
+curvature branch in the reference (clean clone of cda8711 on the branch integrate2, 10,433 s, 10,374 user and 59
+system) vout took 1,884 s, startup_hold 2,143 s, startup 1,598 s, chop 1,652 s, stb 519 s, supply_step 605 s and
+the new bow bench 331 s, about 2,100 s over the design without it, which the 9,000 s budget does not leave.
 
 ## Commands
 
