@@ -489,5 +489,6 @@ Leakage replica stalls the first Newton solve
   corrected curve, lies at -242 C at fast_hot and 288 C at slow_cold (rows core_flat_point and
   core_flat_vcore), because the branch leaves almost no curvature for a parabola to place; stb at fast_hot and
   vout at fast_hot sample 17 fell back on the transient operating point, because guess_refresh.sp does not
-  yet carry the branch's nodes; and the planted fault trim_taps_reversed no longer applies to the new body.
-  The branch stays off main until these are met.
+  yet carry the branch's nodes; the planted fault trim_taps_reversed no longer applies to the new body; and the
+  run took 10,433 s of CPU against the 9,000 s budget (vout, the start-ups, chop and stb about a quarter dearer,
+  the bow bench 331 s). The branch stays off main until these are met.
