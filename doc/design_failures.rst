@@ -491,4 +491,6 @@ Leakage replica stalls the first Newton solve
   vout at fast_hot sample 17 fell back on the transient operating point, because guess_refresh.sp does not
   yet carry the branch's nodes; the planted fault trim_taps_reversed no longer applies to the new body; and the
   run took 10,433 s of CPU against the 9,000 s budget (vout, the start-ups, chop and stb about a quarter dearer,
-  the bow bench 331 s). The branch stays off main until these are met.
+  the bow bench 331 s). With the branch's nodes in guess_refresh.sp (commit 2e8d7f9) stb at fast_hot solves
+  again (72.96 degrees, 88.07 dB in both phases); vout at fast_hot sample 17 still falls back on the transient
+  point in its first phase, solved from the 25 C guesses. The branch stays off main until these are met.
