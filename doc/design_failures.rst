@@ -494,3 +494,24 @@ Leakage replica stalls the first Newton solve
   the bow bench 331 s). With the branch's nodes in guess_refresh.sp (commit 2e8d7f9) stb at fast_hot solves
   again (72.96 degrees, 88.07 dB in both phases); vout at fast_hot sample 17 still falls back on the transient
   point in its first phase, solved from the 25 C guesses. The branch stays off main until these are met.
+
+Curvature branch block on its own
+---------------------------------
+
+Met while building wisref_curv with its block bench (benches/curv_block.sp), each fixed in the block:
+
+- Supply current 3.17 uA at tt with a 0.5u/100u tail of 0.44 uA: a 0.3u/85u tail gives 0.28 uA.
+- I3 at VBG = 0 rose to 15 to 36 nA once the NMOS loads were made long for noise, because the pair (bulk on
+  TAIL) left saturation with TAIL at 0.66 V. With the pair's bulk on VDD, TAIL rises by about 0.5 V.
+- The local loop had 30 degrees at 78 kHz and rang for over 20 us with three poles near 200 kHz. Shorter loads
+  and push devices, a 20u/4u pair, a 0.5 um R_VI and 0.28 uA of tail gave 65 to 72 degrees. When R_VI grew
+  to 2.85 Mohm for the 1:4 output mirror, the step margin fell to 8 degrees; a 2.2 Mohm RS1 (M1's
+  transconductance times R_VI back near 1.3) and a 4 pF compensation cap give 61 to 68 degrees.
+- I3 at VBG = 0 was 5.5 nA at fast_hot, P4 falling into triode as G rose: P4 is 20 % wider than P3, which rails
+  G there. With the 1:4 mirror it is 5.96 nA at fast_hot, above the 5 nA aimed at, and still open.
+- The x32 return was 32.7 at fast_hot from the outputs' GIDL and drain junction leakage at 2.7 V: 0.3u/20u units
+  give 32.24, and 31 units now give 31.1 to 31.2 against Q2's own 31.1. Over 20 mismatch samples the gain
+  spreads by 2.9 % one sigma (30.1 to 34.0), about 0.06 mV at 125 C; larger units were not tried.
+- A 1:4 output device given as m=4 left ngspice with a singular internal gate node: it is one device of eight
+  fingers. The rising and falling temperature sweeps of the block differed by 0.12 % on the nanoampere returns at
+  reltol 1e-4; the sweeps run at 1e-6.
