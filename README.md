@@ -57,7 +57,9 @@ the same verdicts in 8,079 s of CPU and 20 min 57 s. The released design before 
 `signoff run --release` on both configurations. The state of this README, commit 601c691, which adds the curvature branch's block and its
 two rows (`curv_supply`, `curv_exponent`) but leaves the reference as it was, gave both configurations SIGNOFF PASS
 again on a clean clone (52 of 52 rows, 3 of 3 faults; 239 tests) in 7,600 s of CPU (7,549 user and 51 system) and
-19 min 55 s of wall time on a quiet machine, with no transient fallback in any log.
+19 min 55 s of wall time on a quiet machine, with no transient fallback in any log. A clean clone of 577e283 (documents and the pending
+list changed) gave the same verdicts in 11,286 s of CPU and 31 min 34 s, on the same 8 cores, so the CPU figure of
+one run on this machine varies by up to half.
 
 The chopped figures are now read the way the circuit settles. VREF carries no DC load, so its final mean is VBG's
 mean over a chop period, which settles within microseconds: the chopped mean and its difference from the DC
