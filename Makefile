@@ -90,14 +90,15 @@ process-combinations: tables layout
 	signoff sim crossings/process.toml vout tempco line --corner $(PROCESS_COMBINATIONS) --samples 0 --out build/process -j 2
 	$(PYTHON) benches/process_record.py build/process --run "$$(git rev-parse --short HEAD) on $$(date +%F)"
 
-# Outside CI: the start-up circuit held on its half-released point at fast_hot, undisturbed and kicked both ways,
-# recorded in doc/design_review.rst
-# The bow of VOUT split into its parts at each corner (doc/bow_split.rst)
+# Outside CI: the bow of VOUT split into its parts at each corner (doc/bow_split.rst)
 bow-split: tables layout
 	for corner in tt slow_cold fast_hot; do \
 		signoff sim crossings/bow_split.toml model hot_leaks --corner $$corner --samples 0 --out build/bow_split/$$corner || exit 1; \
 	done
 	$(PYTHON) benches/bow_split.py build/bow_split --run "$$(git rev-parse --short HEAD), $$(date +%F)" --out doc/bow_split.rst
+
+# Outside CI: the start-up circuit held on its half-released point at fast_hot, undisturbed and kicked both ways,
+# recorded in doc/design_review.rst
 saddle: tables layout
 	signoff sim crossings/saddle.toml saddle --corner fast_hot --samples 0 --out build/saddle
 
