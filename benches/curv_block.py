@@ -89,17 +89,23 @@ def sweep_gap(rising, falling):
 
 
 # STEP
-def settle_after(times, values, step_time, band=SETTLE_BAND):
-    """Time from the step until the value stays within a share of the step around its final value. The final
-    value is the last sample and the initial one the last sample before the step."""
-    times, values = np.asarray(times, float), np.asarray(values, float)
+def step_ends(times, values, step_time):
+    """The last sample before the step and the last sample of the run, refused when they do not differ."""
     before = np.nonzero(times < step_time)[0]
     if before.size == 0 or times[-1] <= step_time:
         raise MeasureError("the run does not hold the step")
     initial, final = values[before[-1]], values[-1]
-    step = final - initial
-    if step == 0:
+    if final == initial:
         raise MeasureError("the value does not move at the step")
+    return initial, final
+
+
+def settle_after(times, values, step_time, band=SETTLE_BAND):
+    """Time from the step until the value stays within a share of the step around its final value. The final
+    value is the last sample and the initial one the last sample before the step."""
+    times, values = np.asarray(times, float), np.asarray(values, float)
+    initial, final = step_ends(times, values, step_time)
+    step = final - initial
     outside = np.nonzero((times >= step_time) & (np.abs(values - final) > band * abs(step)))[0]
     if outside.size == 0:
         return 0.0
@@ -124,8 +130,7 @@ def phase_margin_of_overshoot(share):
 
 def overshoot(times, values, step_time):
     times, values = np.asarray(times, float), np.asarray(values, float)
-    before = np.nonzero(times < step_time)[0]
-    initial, final = values[before[-1]], values[-1]
+    initial, final = step_ends(times, values, step_time)
     after = values[times >= step_time]
     peak = after.max() if final > initial else after.min()
     return float(max(0.0, (peak - final) / (final - initial)))
@@ -142,7 +147,10 @@ def figures(folder):
         raise MeasureError("the temperature sweep does not span -40 to 125 C")
     gap = sweep_gap(read_columns(folder / "curv_up.dat", 1), read_columns(folder / "curv_down.dat", 1))
     times, (step_current, vbg) = read_columns(folder / "curv_step.dat", 2)
-    step_time = times[np.argmax(vbg > vbg[0] + 5e-3)]
+    stepped = np.nonzero(vbg > vbg[0] + 5e-3)[0]
+    if stepped.size == 0:
+        raise MeasureError("VBG does not step in the step run")
+    step_time = times[stepped[0]]
     ringing = overshoot(times, step_current, step_time)
     return {
         "x3": temperature_exponent(temperatures, current),

@@ -122,6 +122,16 @@ def test_settle_time_of_a_ringing_step():
     assert 2e-6 * math.log(100) - 4e-6 < settle <= 2e-6 * math.log(100)
 
 
+def test_a_step_that_is_missing_or_flat_fails():
+    times = np.linspace(0, 20e-6, 201)
+    with pytest.raises(curv_block.MeasureError):
+        curv_block.overshoot(times, np.ones_like(times), 5e-6)
+    with pytest.raises(curv_block.MeasureError):
+        curv_block.overshoot(times, times, 30e-6)
+    with pytest.raises(curv_block.MeasureError):
+        curv_block.settle_after(times, np.ones_like(times), 5e-6)
+
+
 def test_phase_margin_of_a_known_overshoot():
     # a loop w / (s (1 + s / w)) has damping 0.5, overshoots by exp(-pi / sqrt(3)) and crosses at 0.786 w
     crossing = math.sqrt((math.sqrt(5) - 1) / 2)
