@@ -81,3 +81,20 @@ def test_the_model_lift_of_a_drawn_current_has_the_core_sign():
     from_va = equations.solve_core(core, devices, 27.0, draws={"va": 10e-9})["vbg"] - base
     assert 0.5e-3 < from_vc < 2e-3
     assert -0.5e-3 < from_va < 0
+
+
+def test_the_curvature_branch_draws_a_convex_current_from_vc():
+    """Q3 at Q2's density with an x3 = 0 current: R6 carries nothing at 27 C, draws from VC on both sides
+    of it with opposite signs, and an R6 of a teraohm leaves the core as it was."""
+    core = {"R4": 4, "R2A": 13, "R2B": 63, "R5": 24, "R3": 19, "trim": 15, "Q1": 32, "Q2": 256, "Q3": 256}
+    bipolar = {"vbe27": 0.62, "eg": 1.1, "xti": 3.0, "nf": 1.0, "tnf": 0.0, "iref": 2.1e-7}
+    devices = {"bipolar1": bipolar, "bipolar2": {**bipolar, "vbe27": 0.55, "iref": 5.4e-9},
+               "unit": {"r27": 3667.0, "tc1": 0.0, "tc2": 0.0}, "trim": {"r27": 206.0, "tc1": 0.0, "tc2": 0.0}}
+    plain = {t: equations.solve_core(core, devices, t) for t in (-40.0, 27.0, 125.0)}
+    matched = {**devices, "curv": {"i3": plain[27.0]["i2"], "x3": 0.0}}
+    joined = {t: equations.solve_core({**core, "R6": 3}, matched, t) for t in plain}
+    opened = equations.solve_core({**core, "R6": 1e8}, matched, 125.0)
+    assert abs(joined[27.0]["i6"]) < 1e-10
+    assert joined[125.0]["i6"] > 1e-9 and joined[-40.0]["i6"] < -1e-9
+    assert joined[125.0]["vbg"] > plain[125.0]["vbg"] and joined[-40.0]["vbg"] < plain[-40.0]["vbg"]
+    assert opened["vbg"] == pytest.approx(plain[125.0]["vbg"], abs=1e-6)
