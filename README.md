@@ -59,7 +59,8 @@ two rows (`curv_supply`, `curv_exponent`) but leaves the reference as it was, ga
 again on a clean clone (52 of 52 rows, 3 of 3 faults; 239 tests) in 7,600 s of CPU (7,549 user and 51 system) and
 19 min 55 s of wall time on a quiet machine, with no transient fallback in any log. A clean clone of 577e283 (documents and the pending
 list changed) gave the same verdicts in 11,286 s of CPU and 31 min 34 s, on the same 8 cores, so the CPU figure of
-one run on this machine varies by up to half.
+one run on this machine varies by up to half. The last clean clone, of b7bbfc7, passed the same way (241 tests) in 12,555 s
+of CPU and 32 min 45 s, above the 8,500 s budget, which these runs therefore do not show met.
 
 The chopped figures are now read the way the circuit settles. VREF carries no DC load, so its final mean is VBG's
 mean over a chop period, which settles within microseconds: the chopped mean and its difference from the DC
