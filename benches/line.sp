@@ -22,9 +22,13 @@ VCK ckdrive 0 {vdd * (1 - chopphase)}
 * guesses set to its last point.
 let stride = 15
 .include temp_steps.sp
+.include npn_nodes.sp
 save v(vref) v(vdd) v(xdut.xbody.run)
+save $npn_nodes
 dc vdd 2.7 3.6 0.1 temp 25 $&corner $&step
 set l1plot = $curplot
+set npn_tag = line1
+.include npn_write.sp
 let last = length(v(vref)) - 1
 let first = v(vref)[last - 9, last]
 let supply = v(vdd)[last - 9, last]
@@ -33,7 +37,10 @@ print run_share
 alterparam chopphase=1
 reset
 save v(vref) v(vdd) v(xdut.xbody.run)
+save $npn_nodes
 dc vdd 2.7 3.6 0.1 temp 25 $&corner $&step
+set npn_tag = line2
+.include npn_write.sp
 let last = length(v(vref)) - 1
 let second = v(vref)[last - 9, last]
 let run_share = vecmin(v(xdut.xbody.run)[last - 9, last] / v(vdd)[last - 9, last])

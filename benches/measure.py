@@ -10,6 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
+from npn_vce import VceError, folder_vce
+
 CHOP_PERIOD = 5e-6
 SETTLED_MEANS = 0.05e-3        # consecutive period means agree within this
 SETTLED_PERIODS = 3
@@ -310,6 +312,16 @@ def post_chop(folder):
     return figures
 
 
+def npn_vce_max(folder, names):
+    """Largest VCE of any npn13G2 over the node files named, with the device and file where it occurs on stderr."""
+    try:
+        vce, device, where = folder_vce(folder, names)
+    except VceError as error:
+        raise MeasureError(str(error)) from None
+    print(f"largest npn13G2 VCE {vce:.4f} V at {device} in {where}", file=sys.stderr)
+    return vce
+
+
 def post_startup(folder):
     """The final value is VBG's mean over the last period, where VREF, behind the filter, is heading."""
     times, (supply, vref, run, vbg) = read_columns(folder / "startup.dat", 4)
@@ -421,9 +433,18 @@ def post_vout(folder):
     return {"run_min_share": run_min_share(folder / "run.log", 2)}
 
 
-POSTS = {"solved": post_solved, "vout": post_vout, "chop": post_chop, "startup": post_startup, "hold": post_hold, "supply_step": post_supply_step, "stb": post_stb,
-         "noise": post_noise,
-         "op_zero": post_op_zero, "tempco": post_tempco, "line": post_line, "core": post_core}
+def with_vce(post, names):
+    """A bench's post with the largest npn13G2 VCE over the node files that its deck writes (npn_write.sp)."""
+    def both(folder):
+        return {**post(folder), "vce_max_v": npn_vce_max(folder, names)}
+    return both
+
+
+POSTS = {"solved": post_solved, "vout": post_vout, "chop": post_chop, "hold": post_hold, "supply_step": post_supply_step, "stb": post_stb,
+         "noise": post_noise, "op_zero": post_op_zero, "core": post_core,
+         "startup": with_vce(post_startup, ["npn_startup.dat"]),
+         "tempco": with_vce(post_tempco, [f"npn_{tag}.dat" for tag in ("up1", "down1", "up2", "down2")]),
+         "line": with_vce(post_line, ["npn_line1.dat", "npn_line2.dat"])}
 
 
 def main(argv=None):

@@ -16,7 +16,9 @@ VCK ckdrive 0 PULSE(0 {vdd} 2.5u 2n 2n 2.498u 5u)
 BINBAND inband 0 V = (abs(v(vref) - v(vbg)) < 0.008 * v(vbg)) && (time > 20u) ? 1 : 0
 
 .control
+.include npn_nodes.sp
 save v(vdd) v(vref) v(xdut.xbody.run) v(vbg) v(inband)
+save $npn_nodes
 * At most 50 ns a step: at fast_hot the start-up latch releases RUN while VDD is still at 1.7 V, and from the
 * 100 ns steps of the smooth ramp the solver stopped there with 'timestep too small'
 let tstop = 320u
@@ -24,5 +26,7 @@ stop when v(inband) > 0.5
 tran 100n 320u 0 50n uic
 .include settled_stop.sp
 wrdata startup.dat v(vdd) v(vref) v(xdut.xbody.run) v(vbg)
+set npn_tag = startup
+.include npn_write.sp
 .endc
 .end

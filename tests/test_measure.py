@@ -289,6 +289,10 @@ def test_a_bench_whose_log_is_missing_fails(tmp_path, capsys):
 def test_a_bench_with_good_data_but_a_fallback_fails(tmp_path, capsys):
     supplies = np.linspace(2.7, 3.6, 10)
     np.savetxt(tmp_path / "line.dat", np.column_stack([supplies, 1.2 + 0 * supplies, supplies, 1.2 + 0 * supplies]))
+    for name in ("run.sp", "cells.spice"):
+        (tmp_path / name).write_text((CASES / "npn" / name).read_text())
+    for name in ("npn_line1.dat", "npn_line2.dat"):
+        (tmp_path / name).write_text((CASES / "npn" / "good.dat").read_text())
     released = "run_share = 1.0\nrun_share = 0.9999\n"
     (tmp_path / "run.log").write_text((CASES / "solver" / "solved.log").read_text() + released)
     assert measure.main(["line", str(tmp_path)]) == 0
