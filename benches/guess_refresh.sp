@@ -12,7 +12,7 @@ foreach node vcore vc
   let guess = v(xdut.xbody.xcore.$node)$point
   alterparam guess_xcore_$node = $&guess
 end
-foreach node base thresh top mid1 mid2 mid3 pgate mirror tail emit split1 split3
+foreach node base thresh top topc coll mid1 mid2 mid3 pgate mirror tail emit split1 split3
   let guess = v(xdut.xbody.xstart.$node)$point
   alterparam guess_xstart_$node = $&guess
 end

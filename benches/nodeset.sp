@@ -25,6 +25,7 @@
 .param guess_xstart_mid2={0.91 - (0.291 + 1.47e-3 * warmer) / 2} guess_xstart_mid3={0.91 - 3 * (0.291 + 1.47e-3 * warmer) / 4}
 .param guess_xstart_pgate={supply - 0.85 + 0.65e-3 * warmer} guess_xstart_mirror={0.63 - 1.07e-3 * warmer}
 .param guess_xstart_tail={1.82 - 0.8e-3 * warmer} guess_xstart_emit={0.057 * (celsius + 273.15) / 300.15}
+.param guess_xstart_topc={1.741 - 1.8e-3 * warmer} guess_xstart_coll={0.885 - 0.57e-3 * warmer}
 .param guess_xstart_split1={0.66 - 2.5e-3 * warmer} guess_xstart_split3={celsius < 0 ? 1.3 : 0.06}
 .nodeset v(xdut.xbody.run)={supply} v(xdut.xbody.xstart.released)={supply} v(xdut.xbody.xstart.kick)={supply}
 .nodeset v(xdut.xbody.xstart.armed)=0 v(xdut.xbody.xstart.hold)=0 v(xdut.xbody.xstart.decide)=0
@@ -35,6 +36,7 @@
 .nodeset v(xdut.xbody.xstart.pgate)={guess_xstart_pgate} v(xdut.xbody.xstart.mirror)={guess_xstart_mirror}
 .nodeset v(xdut.xbody.xstart.tail)={guess_xstart_tail} v(xdut.xbody.xstart.emit)={guess_xstart_emit}
 .nodeset v(xdut.xbody.xstart.split1)={guess_xstart_split1} v(xdut.xbody.xstart.split3)={guess_xstart_split3}
+.nodeset v(xdut.xbody.xstart.topc)={guess_xstart_topc} v(xdut.xbody.xstart.coll)={guess_xstart_coll}
 * The internal substrate nodes of the cell's bipolars sit at a few hundred nanovolts. Left free, they swung
 * far enough in the first iterations that Newton failed at 2.7 V.
 .nodeset v(xdut.xbody.xstart.xq1.s1)=0 v(xdut.xbody.xstart.xq2.s1)=0

@@ -4,8 +4,14 @@
 * Self-heating is off in both npn: at 150 nA it is nil, and its thermal node stalls
 * the transient at 125 C when the threshold switches.
 XMP2 PGATE PGATE VDD VDD sg13_hv_pmos w=1u l=4u      ; long L holds the 1:1 mirror against the VDS difference
-XMP1 TOP PGATE VDD VDD sg13_hv_pmos w=1u l=4u
-XQ2 PGATE BASE EMIT VSS npn13G2 Nx=8 selft=0          ; 1:8 emitter ratio sets the PTAT step
+XMP1 TOPC PGATE VDD VDD sg13_hv_pmos w=1u l=4u
+* XQ2's base sits on a high impedance, so its open-base rating (vce_max 1.6 V) limits its VCE. The cascode XMC
+* holds its collector at TOP, near 0.9 V at every supply: XMCD carries the same current in the XQ1 branch and puts
+* XMC's gate one matched VGS above TOP, and XMC's drain takes the rest of the supply.
+XMCD TOPC TOPC TOP VSS sg13_hv_nmos w=1u l=2u         ; sized as XMC, so the two VGS match at equal currents
+XMC PGATE TOPC COLL VSS sg13_hv_nmos w=1u l=2u        ; source and bulk as XMCD, so the body effect cancels too
+XMB COLL KICK PGATE VDD sg13_hv_pmos w=0.3u l=0.45u   ; minimum switch: XQ2 reaches PGATE while KICK is low, as XMC's gate still floats
+XQ2 COLL BASE EMIT VSS npn13G2 Nx=8 selft=0           ; 1:8 emitter ratio sets the PTAT step
 XQ1 BASE BASE VSS VSS npn13G2 Nx=1 selft=0
 XR1 EMIT VSS VSS rppd w=0.5u l=50u b=13               ; 57 mV over 365 kOhm, about 155 nA at 27 C
 XR2A TOP MID1 VSS rppd w=0.5u l=50u b=16              ; R2 = 4.7 R1 puts TOP near 0.9 V
