@@ -25,13 +25,19 @@ IKICK 0 xdut.xbody.xstart.armed PWL(0 0 1u 0 1.01u {kick} 2u {kick} 2.01u 0)
 * HALF-RELEASED POINT AT FAST_HOT
 * These guesses replace the released ones of nodeset.sp and fit fast_hot only. With ARMED and HOLD both part
 * way, both drag pairs conduct, and the current from VDD through DRAG holds DECIDE near 0.4 V. Guessed with
-* RUN, ARMED and DECIDE alone, the point went to gmin stepping, which ended released.
-.nodeset v(xdut.xbody.run)=1.441 v(xdut.xbody.xstart.armed)=1.674 v(xdut.xbody.xstart.hold)=0.889
-.nodeset v(xdut.xbody.xstart.decide)=0.403 v(xdut.xbody.xstart.released)=0.36 v(xdut.xbody.xstart.limit)=1.68
-.nodeset v(xdut.xbody.xstart.kick)=3.599 v(xdut.xbody.xstart.drag)=3.594 v(xdut.xbody.xstart.split4)=3.596
-.nodeset v(xdut.xbody.xstart.split3)=0.405 v(xdut.xbody.xstart.split1)=0.475 v(xdut.xbody.xstart.thresh)=0.475
-.nodeset v(xdut.xbody.xstart.top)=0.943 v(xdut.xbody.xstart.mid1)=0.826 v(xdut.xbody.xstart.mid2)=0.709
-.nodeset v(xdut.xbody.xstart.mid3)=0.592 v(xdut.xbody.xstart.emit)=0.0843
+* RUN, ARMED and DECIDE alone, the point went to gmin stepping, which ended released. The values are those of
+* the cascoded start-up cell where a sweep of ARMED, forced by a source, crosses zero current (ARMED 1.6741 V).
+* From them Newton fails too and gmin stepping ends released, so this run no longer reaches the point (open,
+* signoff/pending: saddle_record); with the cell before its cascode it solved by plain Newton.
+.nodeset v(xdut.xbody.run)=1.44446 v(xdut.xbody.xstart.armed)=1.67409 v(xdut.xbody.xstart.hold)=0.857584
+.nodeset v(xdut.xbody.xstart.decide)=0.389633 v(xdut.xbody.xstart.released)=0.316965
+.nodeset v(xdut.xbody.xstart.limit)=1.67796 v(xdut.xbody.xstart.kick)=3.59893 v(xdut.xbody.xstart.drag)=3.59531
+.nodeset v(xdut.xbody.xstart.split4)=3.59726 v(xdut.xbody.xstart.split3)=0.391572
+.nodeset v(xdut.xbody.xstart.split1)=0.460785 v(xdut.xbody.xstart.thresh)=0.460722
+.nodeset v(xdut.xbody.xstart.top)=0.817983 v(xdut.xbody.xstart.topc)=1.56307 v(xdut.xbody.xstart.coll)=0.82329
+.nodeset v(xdut.xbody.xstart.mid1)=0.728642 v(xdut.xbody.xstart.mid2)=0.639302 v(xdut.xbody.xstart.mid3)=0.549961
+.nodeset v(xdut.xbody.xstart.emit)=0.074336 v(xdut.xbody.xstart.base)=0.46062 v(xdut.xbody.xstart.pgate)=2.84373
+.nodeset v(xdut.xbody.xstart.mirror)=0.507612 v(xdut.xbody.xstart.tail)=1.70094
 
 .control
 * OPERATING POINT

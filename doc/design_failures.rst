@@ -515,3 +515,30 @@ Met while building wisref_curv with its block bench (benches/curv_block.sp), eac
 - A 1:4 output device given as m=4 left ngspice with a singular internal gate node: it is one device of eight
   fingers. The rising and falling temperature sweeps of the block differed by 0.12 % on the nanoampere returns at
   reltol 1e-4; the sweeps run at 1e-6.
+
+Start-up cell's XQ2 beyond its VCE rating
+-----------------------------------------
+
+- Seen: XQ2 of the start-up cell's PTAT pair ran at a VCE of 1.75 V at slow_cold (2.7 V) and up to 2.73 V with
+  ff at -40 C and 3.6 V, against the npn13G2 card's vce_max of 1.6 V, in every operating point and in the chopped
+  start-up. The rows ``npn_vce_supply``, ``npn_vce_temperature`` and ``npn_vce_startup`` read 2.685 V at tt (line
+  bench, 3.6 V) and 2.728 V at fast_hot (tempco bench, -40 C) at commit 5946b0a.
+- Cause: XQ2's collector sat on PGATE, one PMOS diode below VDD, so its VCE followed the supply, and its base
+  sits on the cell's BASE node, a high impedance, so its open-base breakdown is what limits it. No bench read a
+  device's terminal voltages. In the simulations the overstress showed only as extra current: at fast_hot the
+  cell carried 294 nA against 225 nA once mended, and the start-up circuit 0.734 uA against 0.560 uA (scratch runs
+  of ``start_off``'s deck with the old and the new cell).
+- First fix, failed: an NMOS cascode XMC on XQ2's collector, its gate at TOPC, one matched VGS (XMCD) above TOP in
+  the XQ1 branch. The held-clock start-up at slow_cold never released RUN and ended with VREF at 1.75 V: with the
+  cell off, XMC's gate floated and leaked down to 0.34 V, so the kick into BASE no longer reached PGATE through XQ2.
+- Fix: XMB, a minimum sg13_hv PMOS switch gated by KICK, joins XQ2's collector to PGATE until the cell runs, as
+  before the cascode; once KICK is at VDD it is 0.8 V above its source and off. XQ2's collector now sits near
+  TOP, 0.83 to 0.92 V, at every supply.
+- Runs at commit 24d1ec9 (tt, slow_cold, fast_hot): largest npn13G2 VCE 0.834, 0.884 and 0.831 V over the supply
+  sweeps, 0.879, 0.880 and 0.879 V over the temperature sweeps, 0.863, 1.000 and 0.757 V in the chopped start-up
+  (at slow_cold during the kick, with VDD near 2.2 V); 0.910 and 0.781 V through the supply steps at slow_cold and
+  fast_hot (a scratch copy of ``supply_step`` that writes the same nodes). Start-up 196.9, 233.5 and 165.4 us
+  chopping, 197.0, 235.7 and 165.3 us with the clock held, 236.4 us the worst of 20 samples at slow_cold; the
+  start-up circuit draws 0.379, 0.266 and 0.560 uA after release. The operating point from VBG = 0, the supply
+  steps, the phase margins, ``vout`` with its mismatch samples and the model at tt print the same figures as
+  before.

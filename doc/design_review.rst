@@ -341,7 +341,9 @@ continue the table above.
        point that the DC benches already guard against; both come from the moment when ARMED and HOLD are both
        part way and both drag pairs conduct.
      - ``make saddle`` (``benches/saddle.sp``, ``crossings/saddle.toml``) at fast_hot, run eb82997 on
-       2026-12-26 (the same figures as at c4b2026).
+       2026-12-26 (the same figures as at c4b2026). Not renewed since the start-up cell's cascode: a forced
+       sweep of ARMED still finds the point (ARMED 1.6741 V, RUN 1.444 V), but the run now ends released, and
+       the released circuit draws 0.560 uA (pending ``saddle_record``).
    * - 22
      - The chopped-run figure against the DC average was read 30 to 60 us after an .ic at the DC average, inside
        the filter's settling, and gave about 0.88 of the true shift.
@@ -417,3 +419,21 @@ column.
      - The model's equations with the tt block runs (``doc/design_failures.rst``, Curvature branch);
        ``curv_block`` (I3 noise 0.55 pA/rtHz at 1 kHz, x3 -0.061). The noise bench's R6 and Q3 parts and
        ``make mismatch-split`` with the branch as a group wait for the branch on main.
+
+Review of the device ratings
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 28
+     - The start-up cell's XQ2 ran at 1.75 to 2.73 V VCE, over the npn13G2's 1.6 V.
+     - high
+     - An NMOS cascode holds its collector near TOP; a KICK-gated switch keeps the start.
+     - ``npn_vce_supply``, ``npn_vce_temperature``, ``npn_vce_startup``: 1.000 V at most.
