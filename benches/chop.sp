@@ -28,6 +28,10 @@ alterparam chopping=1
 alterparam vref0 = $&dc_avg_v
 reset
 .include tran_solver.sp
+* A current tolerance ten times tighter than the configuration's: at 1e-11 A, mismatch sample 8 at tt stopped
+* 26 ns after the clock edge at 10 us with 'timestep too small' at a core bipolar, once the start-up cell had
+* its cascode, and a 1 fF change on one node of that cell carried it; at 1e-12 A it runs through at the same cost.
+option abstol=1e-12
 save v(vref) v(vbg) vidd#branch
 tran 50n 25u
 wrdata chop.dat v(vref) i(vidd) v(vbg)
