@@ -542,3 +542,10 @@ Start-up cell's XQ2 beyond its VCE rating
   start-up circuit draws 0.379, 0.266 and 0.560 uA after release. The operating point from VBG = 0, the supply
   steps, the phase margins, ``vout`` with its mismatch samples and the model at tt print the same figures as
   before.
+- Then, in the clean-clone ``.ci/run`` of d0f2eb0, the chopped transient of mismatch sample 8 at tt stopped 26 ns
+  after the clock edge at 10 us with 'timestep too small' at a core bipolar, where nothing in the circuit moved
+  fast. It is numerical: the same run went through with the cell as it was, without XMB, with XMB's gate on VDD
+  instead of KICK it stopped again, and with 1 fF added on KICK it went through. The chop bench now runs its
+  transient at abstol 1e-12 A instead of 1e-11; sample 8 then takes 1976 time points, as the others do, and
+  over the 20 samples at tt and the three corners every figure agrees with the earlier run to within 0.1 uV
+  (``chop`` at every corner and over the 20 samples, commit bcd7db5).
