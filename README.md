@@ -41,26 +41,20 @@ datasheet is `doc/datasheet.md`.
 **Untrimmed accuracy: ±27.4 mV, ±2.26 % of the nominal 1.2136 V** (tt, 27 C, 3.3 V), over -40 to 125 C, 2.7 to
 3.6 V, the three sign-off corners and the nine combinations of the kit's resistor and HBT corners with tt MOS. It
 is the largest deviation from the nominal, +15.67 mV, which bcs resistors with wcs bipolars set at 125 C and 3.6 V
-(`make process-combinations`, run eb82997, recorded in `doc/process_combinations.rst`), plus three sigma of VOUT
+(`make process-combinations`, run 24d1ec9, recorded in `doc/process_combinations.rst`), plus three sigma of VOUT
 at the wider temperature end, 11.77 mV (the row `vout_sigma_ends`, 20 mismatch samples at fast_hot, 125 C), both on
 the extracted core. Over the sign-off corners alone the largest deviation is +8.48 mV (slow_cold, 125 C, 3.6 V),
 which gave the ±20.3 mV of the first release. The model's own spread at tt gives three sigma of 9.99 mV from its
 resistor and bipolar terms. The datasheet (`doc/datasheet.md`) gives the parts of this figure first.
 
-All figures below come from `.ci/run` on a clean clone of commit eb82997 beside a copy of the shared folder, with
-an empty HOME (fixed seeds, 2026-12-26), which runs every row. **Both configurations ended SIGNOFF PASS**, with
-every row of the specification and every own row met and every planted fault caught (50 of 50 rows and 3 of 3
-faults in `signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`); 209 tests
-passed. It took 8,324 s of CPU and 21 min 33 s of wall time on 8 cores, and no log of it shows ngspice's transient
-fallback. A second clean clone, of 3791bab (documents, the pending list and a blank line in a deck changed), gave
-the same verdicts in 8,079 s of CPU and 20 min 57 s. The released design before them (ff8a4b3) had passed
-`signoff run --release` on both configurations. The state of this README, commit 601c691, which adds the curvature branch's block and its
-two rows (`curv_supply`, `curv_exponent`) but leaves the reference as it was, gave both configurations SIGNOFF PASS
-again on a clean clone (52 of 52 rows, 3 of 3 faults; 239 tests) in 7,600 s of CPU (7,549 user and 51 system) and
-19 min 55 s of wall time on a quiet machine, with no transient fallback in any log. A clean clone of 577e283 (documents and the pending
-list changed) gave the same verdicts in 11,286 s of CPU and 31 min 34 s, on the same 8 cores, so the CPU figure of
-one run on this machine varies by up to half. The last clean clone, of b7bbfc7, passed the same way (241 tests) in 12,555 s
-of CPU and 32 min 45 s, above the 8,500 s budget, which these runs therefore do not show met.
+All figures below come from `.ci/run` on a clean clone of commit f9cbd94 beside a copy of the shared folder, with
+an empty HOME (fixed seeds, 2026-12-27), which runs every row. **Both configurations ended SIGNOFF PASS**, with
+every row of the specification and every own row met and every planted fault caught (55 of 55 rows and 3 of 3
+faults in `signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`); 248 tests
+passed. It took 8,302 s of CPU (8,271 user and 31 system) and 20 min 43 s of wall time on 8 cores, and no log of it
+shows ngspice's transient fallback. The CPU figure of one run on this machine is not repeatable to better than
+about half: clean clones of designs that differ from this one only in the start-up cell measured between 7,600 s
+(601c691) and 12,555 s (b7bbfc7).
 
 The chopped figures are now read the way the circuit settles. VREF carries no DC load, so its final mean is VBG's
 mean over a chop period, which settles within microseconds: the chopped mean and its difference from the DC
@@ -86,7 +80,7 @@ a log.
 | line regulation, 2.7 to 3.6 V | at most 3 mV/V | 0.0338 mV/V | tt | extracted core |
 | chop ripple at VREF, the filter's drift removed | at most 3 mV | 0.0142 mV (0.0119 at tt) | fast_hot | extracted core |
 | chop ripple, 20 mismatch samples | at most 3 mV | 0.687 mV | tt, sample 6 | extracted core |
-| start-up to 1% after a 10 us ramp, chopping | at most 300 us | 233.4 us (196.8 at tt, 165.2 at fast_hot) | slow_cold | extracted core |
+| start-up to 1% after a 10 us ramp, chopping | at most 300 us | 233.4 us (196.9 at tt, 165.4 at fast_hot) | slow_cold | extracted core |
 | supply current at 3.3 V, 27 C | at most 60 uA | 49.4 uA | tt | extracted core |
 | phase margin, phase 1 and phase 2 | at least 55 deg | 70.06 deg (70.72 at tt) | fast_hot | extracted core |
 | chopped mean VREF at tt | 1.14 to 1.26 V | 1.2133 V | tt | extracted core |
@@ -104,7 +98,7 @@ a log.
 The specification sets `vout_sigma` on the schematic; its samples ran on the same netlists as the other rows, and the
 extracted core differs from its schematic by capacitance only, which no DC point sees. The supply current follows the
 supply and the rppd corner, because the amplifier's bias is taken from VDD through an rppd resistor: 32.9 uA at
-slow_cold, 49.4 uA at tt and 62.9 uA at fast_hot (the row is set at tt only). The noise row is a stretch row, which
+slow_cold, 49.4 uA at tt and 62.7 uA at fast_hot (the row is set at tt only). The noise row is a stretch row, which
 gates nothing; the fifth attempt's cascoded amplifier raised the floor at fast_hot from 386.7 to 403.1 nV/rtHz, and
 the larger filter capacitor (73.5 pF, corner near 4 kHz) brought it to 374.2 nV/rtHz.
 
@@ -118,17 +112,19 @@ The project's own rows, from the design reviews:
 | flat point of the core alone | -40 to 125 C | -39.2 to 123.8 C (15.4 at tt) | fast_hot, slow_cold | extracted core |
 | VCORE at the flat point | 0.85 to 1.0 V | 0.912 to 0.959 V | slow_cold, fast_hot | extracted core |
 | RUN over VDD at every DC point (frozen phases, sweeps of temperature and supply, from zero) | at least 0.9 | 1.0 | every corner, 60 samples | extracted core |
-| start-up with CLK held low and held high | at most 300 us | 233.7 us | slow_cold | extracted core |
-| the same, 20 mismatch samples at slow_cold | at most 300 us | 237.1 us (233.7 to 237.1) | slow_cold, sample 14 | extracted core |
+| start-up with CLK held low and held high | at most 300 us | 235.7 us | slow_cold | extracted core |
+| the same, 20 mismatch samples at slow_cold | at most 300 us | 236.4 us (234.1 to 236.4) | slow_cold, sample 10 | extracted core |
 | final VREF and RUN of the chopped start-up, 25 us after VREF comes within 0.8 % of VBG | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.1999 to 1.2104 V, RUN 0.9999 | every corner | extracted core |
-| final VREF and RUN of the held-clock start-ups, ended the same way | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2020 to 1.2118 V, RUN 1.0 | every corner | extracted core |
+| final VREF and RUN of the held-clock start-ups, ended the same way | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.2020 to 1.2117 V, RUN 1.0 | every corner | extracted core |
 | the same, 20 mismatch samples at slow_cold | 1.14 to 1.26 V, RUN over 0.9 of VDD | 1.1976 to 1.2256 V, RUN 1.0 | slow_cold | extracted core |
 | supply steps 2.7 to 3.6 V and back (10 ns, 100 ns, 1 us), VREF unloaded, lowest RUN | at least 0.9 of VDD | 0.988 | slow_cold | extracted core |
-| supply steps, largest move of the unloaded VREF | at most 3 mV | 1.47 mV (0.97 to 1.47) | slow_cold | extracted core |
+| supply steps, largest move of the unloaded VREF | at most 3 mV | 1.46 mV (0.97 to 1.46) | slow_cold | extracted core |
 | supply steps, final VREF | 1.14 to 1.26 V | 1.2066 to 1.2172 V | fast_hot, slow_cold | extracted core |
 | operating point from VBG = 0 | 1.14 to 1.26 V | 1.2071 to 1.2179 V | fast_hot, slow_cold | extracted core |
-| start-up circuit current after release, with RUN over VDD | at most 1 uA, RUN at least 0.9 | 0.734 uA, RUN 1.0 | fast_hot | extracted core |
-| current between the start-up circuit and VBG | at most 10 nA | 2.7e-11 nA | fast_hot | extracted core |
+| start-up circuit current after release, with RUN over VDD | at most 1 uA, RUN at least 0.9 | 0.560 uA, RUN 1.0 | fast_hot | extracted core |
+| current between the start-up circuit and VBG | at most 10 nA | 1.1e-10 nA | tt | extracted core |
+| largest npn13G2 VCE in both frozen-phase operating points, over 2.7 to 3.6 V at the corner's temperature and over -40 to 125 C at its supply | at most 1.6 V, the kit's vce_max | 0.884 V (0.834 at tt) | slow_cold, 3.6 V | extracted core |
+| largest npn13G2 VCE in the chopped start-up | at most 1.6 V | 1.000 V (0.863 at tt) | slow_cold | extracted core |
 | the control logic RTL chopping the reference in d_cosim, mean VREF | 1.14 to 1.26 V | 1.2133 V | tt | extracted core and RTL |
 | the same run, ready over VDD at its end (320 us after reset) | at least 0.9 | 1.0 | tt | extracted core and RTL |
 | chop ripple into 10 pF, 20 mismatch samples, inside a trimmed part's ±1.2 mV | at most 1.2 mV | 0.687 mV | tt, sample 6 | extracted core |
@@ -188,7 +184,7 @@ Q1's 32 units spread through Q2's 256 in common centroid, one orientation, insid
 rppd units of R2A, R2B, R3, R4 and R5 interleaved in two rows with a dummy at each end, the 15 tap segments in a
 third row, a ptap ring and port labels on metal. `layout/extraction.py` turns Magic's extraction into the netlist that
 every bench simulates (selft=0 as in the schematic, shorted dummies left out, each rppd's floating body joined to VSS).
-Figures of `signoff run signoff/wisref_core.toml` in the CI run at eb82997, SIGNOFF PASS (the core has not changed since
+Figures of `signoff run signoff/wisref_core.toml` in the CI run at f9cbd94, SIGNOFF PASS (the core has not changed since
 the release run at ff8a4b3, which gave the same figures with `--release`):
 
 | item | figure | source |
@@ -206,7 +202,7 @@ the release run at ff8a4b3, which gave the same figures with `--release`):
 `model/` fits one npn13G2 unit at the current densities of Q1 and Q2, the rppd unit and tap segment, the amplifier
 in each frozen phase, the core alone and the filter at the corner given, and solves the core's equations over
 -40 to 125 C (see `doc/model.rst`). The bench `model` compares it with a sweep of the whole reference at the same
-corner: 0.179 mV at tt, 0.150 mV at slow_cold and 0.240 mV at fast_hot in the CI run at eb82997. It also prints
+corner: 0.179 mV at tt, 0.150 mV at slow_cold and 0.240 mV at fast_hot in the CI run at f9cbd94. It also prints
 the mismatch spread (3.33 mV at tt, 1.03 mV of it from the resistors), the ripple and duty-cycle residual of one
 sigma of amplifier offset (0.33 mV and 112 uV per percent at tt, with the filter's 41.8 us into 10 pF) and the noise
 (641 nV/rtHz at 1 kHz against 628 from .noise, flicker included). The records in `model/records/` predate the larger
@@ -233,7 +229,7 @@ whole reference from reset until after `ready`.
 
 ## Planted faults
 
-All four are caught in the CI run at eb82997.
+All four are caught in the CI run at f9cbd94.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -273,7 +269,12 @@ every run is one thread; "the rest" is the whole run's CPU less the benches list
 | whole `.ci/run` | | 15,206 | 8,324 | | |
 
 Before the repairs the runs of stb, line, op_zero, tempco, the core's configuration, core_tc, start_off and noise
-were counted with the rest. The margin to 8,500 s is 176 s, so the next item must buy its CPU from these benches.
+were counted with the rest. The clean clone of f9cbd94 (the start-up cell with its cascode, the npn13G2 VCE rows
+and the chop transient at abstol 1e-12 A) took 8,302 s, a margin of 198 s, with these folder times: startup_hold
+2,296 s (23 runs, longest 117 s), vout 1,335 s, startup 1,332 s (longest 545 s, slow_cold), chop 1,176 s,
+logic_chop 681 s, supply_step 429 s, stb 258 s, op_zero 167 s, model 156 s, line 143 s, tempco 112 s, noise 51 s,
+flow 46 s, start_off 38 s, core_tc 35 s and curv_block 10 s. The VCE rows add no run: the line, tempco and
+startup decks write five more node voltages. The next item must buy its CPU from these benches.
 
 The block bench `curv_block` costs 11 s over its three runs (clean clone of 601c691, 7,600 s in all). With the
 curvature branch in the reference (clean clone of cda8711 on the branch integrate2, 10,433 s, 10,374 user and 59
@@ -301,7 +302,7 @@ in build/signoff and the process-combination run in build/process.
 `make crossings`, `make mismatch-split`, `make solver-check`, `make model-records`, `make ripple-unloaded` (the chopped
 ripple with VREF unloaded over 20 samples at each corner), `make process-combinations` (vout, tempco and line at the
 nine combinations of the kit's resistor and HBT corners), `make saddle` (the start-up circuit held on its
-half-released point) and `make bow-split` (the model bench and the hot leakage blocks at each corner) are longer runs outside CI whose results are recorded in `doc/` and `model/records/`.
+half-released point; since the start-up cell's cascode it ends released, an open item in `signoff/pending`) and `make bow-split` (the model bench and the hot leakage blocks at each corner) are longer runs outside CI whose results are recorded in `doc/` and `model/records/`.
 CI installs numpy, scipy, matplotlib, pytest and klayout from PyPI.
 
 The project needs the `signoff` command of this machine, which judges the benches against the locked limits. Only
