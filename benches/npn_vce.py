@@ -104,7 +104,7 @@ def npn_devices(netlist):
         for words in instances:
             nodes, name = _instance(words)
             path = prefix + words[0].lower()
-            outer = [node if node in GROUND else mapping.get(node, _local(prefix, node)) for node in nodes]
+            outer = [node if node in GROUND else mapping.get(node, prefix + node) for node in nodes]
             if name == DEVICE:
                 if len(outer) != 4:
                     raise VceError(f"{path} gives npn13G2 {len(outer)} nodes, not c b e bn")
@@ -117,10 +117,6 @@ def npn_devices(netlist):
 
     walk(top, "", {}, 0)
     return devices
-
-
-def _local(prefix, node):
-    return prefix + node
 
 
 def read_named(path):
