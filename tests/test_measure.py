@@ -216,6 +216,30 @@ def test_phase_margin_refuses_a_loop_that_never_crosses():
 
 
 # NOISE
+def one_pole(frequencies, corner):
+    return 1 / np.sqrt(1 + (np.asarray(frequencies, float) / corner) ** 2)
+
+
+def write_noise(folder, white, flicker_corner, filter_white, filter_corner, frequencies=np.logspace(1, 5, 41)):
+    """The three files of the noise bench for a VBG of white density `white` and a 1/f flicker that equals it at
+    `flicker_corner`, through a one-pole filter that adds `filter_white` of its own before its pole."""
+    vbg = white ** 2 * (1 + flicker_corner / frequencies)
+    gain = one_pole(frequencies, filter_corner)
+    np.savetxt(folder / "noise.dat", np.column_stack([frequencies, np.sqrt(vbg + filter_white ** 2) * gain]))
+    np.savetxt(folder / "noise_vbg.dat", np.column_stack([frequencies, np.sqrt(vbg)]))
+    np.savetxt(folder / "filter.dat", np.column_stack([frequencies, gain]))
+
+
+@pytest.mark.parametrize("white, flicker_corner, filter_white, filter_corner",
+                         [(350e-9, 5e3, 90e-9, 4e3), (410e-9, 4e3, 100e-9, 4.6e3), (300e-9, 2e3, 0.0, 3.5e3)])
+def test_noise_floor_of_a_filtered_spectrum(tmp_path, white, flicker_corner, filter_white, filter_corner):
+    """The floor at 1 kHz is the white density of VBG and of the filter, both through the filter's gain there;
+    neither the gain's fall towards the pole nor the flicker may be booked as the other."""
+    write_noise(tmp_path, white, flicker_corner, filter_white, filter_corner)
+    floor = math.hypot(white, filter_white) * one_pole(1e3, filter_corner)
+    assert measure.post_noise(tmp_path)["vn_1k_nv"] == pytest.approx(floor * 1e9, rel=0.003)
+
+
 def test_white_floor_removes_flicker():
     frequencies = np.logspace(1, 5, 41)
     white, corner = 300e-9, 5e3
