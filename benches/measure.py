@@ -292,15 +292,45 @@ def phase_margin(frequencies, gain):
 
 
 # NOISE
-def white_floor(frequencies, density, low, high):
-    """White part of a noise density S = W + F/f, from its values at two frequencies (V/rtHz in, V/rtHz out)."""
+def flicker_fit(frequencies, density, low, high, tolerance=0.02):
+    """White power W (V^2/Hz) and flicker F (V^2) of a noise density S = W + F/f (V/rtHz), fitted by least squares
+    in relative error to the points from `low` to `high`. Refuses a band of under four points, one that strays from
+    the fit by more than `tolerance` in power, a density that rises with frequency and one whose white part is
+    under 1 % of it at the top of the band."""
     frequencies, density = np.asarray(frequencies, float), np.asarray(density, float)
-    power = np.interp([low, high], frequencies, density ** 2)
-    flicker = (power[0] - power[1]) / (1 / low - 1 / high)
-    white = power[1] - flicker / high
-    if white <= 0.01 * power[1]:
-        raise MeasureError("the fit leaves under 1% white noise at the upper point; flicker dominates the sweep")
-    return math.sqrt(white)
+    inside = (frequencies >= low) & (frequencies <= high)
+    if inside.sum() < 4:
+        raise MeasureError(f"{inside.sum()} points from {low:g} to {high:g} Hz, too few to fit W + F/f")
+    band, power = frequencies[inside], density[inside] ** 2
+    basis = np.column_stack([1 / power, 1 / (band * power)])
+    (white, flicker), *_ = np.linalg.lstsq(basis, np.ones(band.size), rcond=None)
+    stray = np.max(np.abs((white + flicker / band) / power - 1))
+    if stray > tolerance:
+        raise MeasureError(f"the density from {low:g} to {high:g} Hz strays from W + F/f by {stray:.1%}")
+    if flicker < 0:
+        raise MeasureError(f"the density rises from {low:g} to {high:g} Hz, so it holds no flicker to fit")
+    if white <= 0.01 * power[-1]:
+        raise MeasureError("the fit leaves under 1% white noise at the top of the band; flicker dominates it")
+    return white, flicker
+
+
+def at_frequency(frequencies, values, frequency):
+    """A sweep's value at `frequency`, interpolated in log-log; refuses a frequency outside the sweep."""
+    frequencies, values = np.asarray(frequencies, float), np.asarray(values, float)
+    if not frequencies[0] <= frequency <= frequencies[-1]:
+        raise MeasureError(f"the sweep from {frequencies[0]:g} to {frequencies[-1]:g} Hz misses {frequency:g} Hz")
+    return math.exp(np.interp(math.log(frequency), np.log(frequencies), np.log(values)))
+
+
+def noise_floor(vref, vbg, white, gain, frequency):
+    """White density at VREF at `frequency` (V/rtHz): VBG's white power `white` (V^2/Hz) through the filter's gain,
+    and the filter's own noise, which is what VREF's density holds beyond VBG's through the gain. vref, vbg and gain
+    are pairs (frequencies, values) of V/rtHz, V/rtHz and V/V."""
+    total, source = at_frequency(*vref, frequency) ** 2, at_frequency(*vbg, frequency) ** 2
+    floor = total - (source - white) * at_frequency(*gain, frequency) ** 2
+    if floor <= 0.01 * total:
+        raise MeasureError(f"VBG's flicker takes all of VREF's density at {frequency:g} Hz, so the fit does not hold there")
+    return math.sqrt(floor)
 
 
 # BENCH POST-PROCESSING
@@ -366,10 +396,21 @@ def post_stb(folder):
     return figures
 
 
+# VBG follows W + F/f from the row's 1 kHz to 50 kHz; above some 200 kHz it falls with the loop's bandwidth
+NOISE_BAND = (1e3, 50e3)
+
+
 def post_noise(folder):
-    frequencies, (density,) = read_columns(folder / "noise.dat", 1)
-    return {"vn_1k_nv": white_floor(frequencies, density, 100.0, 1e3) * 1e9,
-            "vn_1k_total_nv": float(np.interp(1e3, frequencies, density)) * 1e9}
+    """The thermal floor of VREF at 1 kHz: VREF's density less VBG's flicker, taken through the filter, with VBG's
+    white floor fitted over NOISE_BAND; and VREF's whole density there, flicker included."""
+    frequencies, (vref,) = read_columns(folder / "noise.dat", 1)
+    vbg_frequencies, (vbg,) = read_columns(folder / "noise_vbg.dat", 1)
+    gain_frequencies, (gain,) = read_columns(folder / "filter.dat", 1)
+    white, flicker = flicker_fit(vbg_frequencies, vbg, *NOISE_BAND)
+    print(f"VBG: {math.sqrt(white) * 1e9:.1f} nV/rtHz white, flicker corner {flicker / white / 1e3:.2f} kHz",
+          file=sys.stderr)
+    floor = noise_floor((frequencies, vref), (vbg_frequencies, vbg), white, (gain_frequencies, gain), 1e3)
+    return {"vn_1k_nv": floor * 1e9, "vn_1k_total_nv": at_frequency(frequencies, vref, 1e3) * 1e9}
 
 
 def joined_sweeps(*parts):

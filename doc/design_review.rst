@@ -437,3 +437,21 @@ Review of the device ratings
      - high
      - An NMOS cascode holds its collector near TOP; a KICK-gated switch keeps the start.
      - ``npn_vce_supply``, ``npn_vce_temperature``, ``npn_vce_startup``: 1.000 V at most.
+
+Review of the noise estimate
+============================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 29
+     - The floor, a two-point W + F/f fit at VREF, took the filter's roll-off for flicker: 9 to 15 % low.
+     - medium
+     - VREF less VBG's flicker through the filter; stretch row missed at fast_hot.
+     - ``tests/test_measure.py``; ``noise``, three corners.

@@ -641,18 +641,26 @@ def figure_noise(run, gaps):
         return frequencies, density
     spectra = per_corner(run, gaps, "noise", read)
     figure, axes = new_figure("Output noise density at VREF (estimate)", "frequency (Hz)", "noise (nV/rtHz)")
-    floors = []
+    floors, misses = [], []
+    limit = run.spec("noise")["max"]
     for index, (corner, (frequencies, density)) in enumerate(spectra.items()):
         color = corner_color(corner, index)
         floor = logged_value(run.bench_folder("noise", corner), "vn_1k_nv")
         floors.append(f"{corner} {floor:.0f}")
+        if floor > limit:
+            misses.append(corner)
         axes.loglog(frequencies, density * 1e9, color=color, label=f"{corner}, floor {floor:.0f} nV/rtHz")
         axes.loglog([1e3], [floor], marker="o", markersize=4, color=color, linestyle="none")
     axes.legend()
     source = "transistors, extracted core, estimate from .noise with phase 1 frozen"
+    status = f"missed at {', '.join(misses)}" if misses else "met at every corner shown"
+    low, high = (frequency / 1e3 for frequency in measure.NOISE_BAND)
     caption = (f"Output noise density at VREF ({source}, run {run.run_name}). The dots mark the thermal floor at 1 kHz "
-               f"that the table gives ({', '.join(floors)} nV/rtHz). The chopper does not run in .noise, so the "
-               "flicker noise that chopping moves to 200 kHz is still shown at low frequency." + left_out(spectra, run))
+               f"that the table gives ({', '.join(floors)} nV/rtHz): VREF's density less VBG's flicker taken through "
+               f"the filter, with VBG's white floor fitted from {low:g} to {high:g} kHz, so the floor holds VBG's "
+               f"white noise and the filter's own. The stretch limit of {limit:g} nV/rtHz is {status}. The chopper "
+               "does not run in .noise, so the flicker noise that chopping moves to 200 kHz is still shown at low "
+               "frequency." + left_out(spectra, run))
     return png_bytes(figure, f"{source} | run {run.run_name}"), caption
 
 

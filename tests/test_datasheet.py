@@ -219,6 +219,7 @@ def test_datasheet_of_the_small_case(case, tmp_path):
     assert "| LU.b margin, N+ area to substrate tie | tt |  | 17.9 |  | um | at least 0 | met | drawn layout | c0ffee1 (wisref_core) |" in text
     assert "| Model against transistors, VOUT over temperature | tt |  | 0.6 |  | mV | at most 1.5 | met | model |" in text
     assert "estimate from .noise" in text and "(tt 340, fast_hot 410 nV/rtHz)" in text
+    assert "The stretch limit of 400 nV/rtHz is missed at fast_hot." in text
     assert "| tt | 3.3 | 27 | 48 | transistors, extracted core | c0ffee1 (wisref) |" in text
     assert "| fast_hot | 3.6 | 125 | 61 | transistors, extracted core | c0ffee1 (wisref) |" in text
     assert "mean 1.2100 V and sigma 1.00 mV" in text

@@ -240,17 +240,43 @@ def test_noise_floor_of_a_filtered_spectrum(tmp_path, white, flicker_corner, fil
     assert measure.post_noise(tmp_path)["vn_1k_nv"] == pytest.approx(floor * 1e9, rel=0.003)
 
 
-def test_white_floor_removes_flicker():
+def test_flicker_fit_returns_white_and_flicker():
     frequencies = np.logspace(1, 5, 41)
-    white, corner = 300e-9, 5e3
-    density = np.sqrt(white ** 2 * (1 + corner / frequencies))
-    assert measure.white_floor(frequencies, density, 100.0, 1e3) == pytest.approx(white, rel=0.01)
+    white, corner = (300e-9) ** 2, 5e3
+    fitted = measure.flicker_fit(frequencies, np.sqrt(white * (1 + corner / frequencies)), 1e3, 50e3)
+    assert fitted == pytest.approx((white, white * corner), rel=1e-6)
 
 
-def test_white_floor_refuses_pure_flicker():
+def test_flicker_fit_refuses_what_is_not_white_and_flicker():
     frequencies = np.logspace(1, 5, 41)
+    flat = 300e-9 * np.ones_like(frequencies)
+    with pytest.raises(MeasureError):  # flicker alone
+        measure.flicker_fit(frequencies, np.sqrt(1e-12 / frequencies), 1e3, 50e3)
+    with pytest.raises(MeasureError):  # a density that rises towards a peak
+        measure.flicker_fit(frequencies, flat * np.sqrt(1 + frequencies / 20e3), 1e3, 50e3)
+    with pytest.raises(MeasureError):  # a density that the loop's bandwidth already cuts
+        measure.flicker_fit(frequencies, flat * one_pole(frequencies, 20e3), 1e3, 50e3)
+    with pytest.raises(MeasureError):  # three points
+        measure.flicker_fit(frequencies, flat, 1e3, 2e3)
+
+
+def test_at_frequency_interpolates_a_power_law_and_refuses_what_the_sweep_misses():
+    frequencies = np.logspace(1, 5, 5)
+    assert measure.at_frequency(frequencies, 1 / np.sqrt(frequencies), 316.0) == pytest.approx(1 / math.sqrt(316), rel=1e-9)
     with pytest.raises(MeasureError):
-        measure.white_floor(frequencies, np.sqrt(1e-12 / frequencies), 100.0, 1e3)
+        measure.at_frequency(frequencies, 1 / np.sqrt(frequencies), 200e3)
+
+
+def test_post_noise_refuses_missing_and_garbled_files(tmp_path):
+    for name in ("noise_vbg.dat", "filter.dat", "noise.dat"):
+        write_noise(tmp_path, 350e-9, 5e3, 90e-9, 4e3)
+        (tmp_path / name).unlink()
+        with pytest.raises(MeasureError):
+            measure.post_noise(tmp_path)
+        write_noise(tmp_path, 350e-9, 5e3, 90e-9, 4e3)
+        (tmp_path / name).write_text("1e3 not-a-number\n")
+        with pytest.raises(MeasureError):
+            measure.post_noise(tmp_path)
 
 
 # FILES

@@ -93,14 +93,15 @@ a log.
 | control logic hold slack, 5% derate | at least 0 ns | 0.153 ns | fast Liberty | routed layout (stock flow) |
 | control logic routing DRC and antenna violations | 0 | 0 | | routed layout (stock flow) |
 | temperature coefficient at tt (stretch) | at most 30 ppm/C | 7.66 ppm/C | tt | extracted core |
-| output noise at 1 kHz, thermal floor (estimate, stretch) | at most 400 nV/rtHz | 374.2 nV/rtHz (309.3 at tt) | fast_hot | extracted core |
+| output noise at 1 kHz, thermal floor (estimate, stretch) | at most 400 nV/rtHz | 413.5 nV/rtHz, missed (353.1 at tt, 321.4 at slow_cold) | fast_hot | extracted core |
 
 The specification sets `vout_sigma` on the schematic; its samples ran on the same netlists as the other rows, and the
 extracted core differs from its schematic by capacitance only, which no DC point sees. The supply current follows the
 supply and the rppd corner, because the amplifier's bias is taken from VDD through an rppd resistor: 32.9 uA at
 slow_cold, 49.4 uA at tt and 62.7 uA at fast_hot (the row is set at tt only). The noise row is a stretch row, which
-gates nothing; the fifth attempt's cascoded amplifier raised the floor at fast_hot from 386.7 to 403.1 nV/rtHz, and
-the larger filter capacitor (73.5 pF, corner near 4 kHz) brought it to 374.2 nV/rtHz.
+gates nothing, and it is missed at fast_hot. Its floor is VREF's density at 1 kHz less VBG's flicker taken through
+the filter: at fast_hot VBG's white noise, 411.3 nV/rtHz fitted from 1 to 50 kHz, through the filter's gain of
+0.977 at 1 kHz, with the filter resistor's own 98.1 nV/rtHz, gives 413.5 nV/rtHz against 400.
 
 The project's own rows, from the design reviews:
 
