@@ -47,11 +47,12 @@ the extracted core. Over the sign-off corners alone the largest deviation is +8.
 which gave the ±20.3 mV of the first release. The model's own spread at tt gives three sigma of 9.99 mV from its
 resistor and bipolar terms. The datasheet (`doc/datasheet.md`) gives the parts of this figure first.
 
-All figures below come from `.ci/run` on a clean clone of commit f9cbd94 beside a copy of the shared folder, with
+All figures below come from `.ci/run` on a clean clone of commit 9450303 beside a copy of the shared folder, with
 an empty HOME (fixed seeds, 2026-12-27), which runs every row. **Both configurations ended SIGNOFF PASS**, with
-every row of the specification and every own row met and every planted fault caught (55 of 55 rows and 3 of 3
-faults in `signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`); 248 tests
-passed. It took 8,302 s of CPU (8,271 user and 31 system) and 20 min 43 s of wall time on 8 cores, and no log of it
+every row of the specification and every own row met but the stretch row `noise`, which gates nothing and is
+missed at fast_hot (below, and in `signoff/pending`), and every planted fault caught (55 of 55 rows and 3 of 3
+faults in `signoff/wisref.toml`; DRC, LVS, 4 of 4 rows and 1 of 1 fault in `signoff/wisref_core.toml`); 253 tests
+passed. It took 7,971 s of CPU (7,940 user and 31 system) and 20 min 17 s of wall time on 8 cores, and no log of it
 shows ngspice's transient fallback. The CPU figure of one run on this machine is not repeatable to better than
 about half: clean clones of designs that differ from this one only in the start-up cell measured between 7,600 s
 (601c691) and 12,555 s (b7bbfc7).
@@ -185,7 +186,7 @@ Q1's 32 units spread through Q2's 256 in common centroid, one orientation, insid
 rppd units of R2A, R2B, R3, R4 and R5 interleaved in two rows with a dummy at each end, the 15 tap segments in a
 third row, a ptap ring and port labels on metal. `layout/extraction.py` turns Magic's extraction into the netlist that
 every bench simulates (selft=0 as in the schematic, shorted dummies left out, each rppd's floating body joined to VSS).
-Figures of `signoff run signoff/wisref_core.toml` in the CI run at f9cbd94, SIGNOFF PASS (the core has not changed since
+Figures of `signoff run signoff/wisref_core.toml` in the CI run at 9450303, SIGNOFF PASS (the core has not changed since
 the release run at ff8a4b3, which gave the same figures with `--release`):
 
 | item | figure | source |
@@ -203,7 +204,7 @@ the release run at ff8a4b3, which gave the same figures with `--release`):
 `model/` fits one npn13G2 unit at the current densities of Q1 and Q2, the rppd unit and tap segment, the amplifier
 in each frozen phase, the core alone and the filter at the corner given, and solves the core's equations over
 -40 to 125 C (see `doc/model.rst`). The bench `model` compares it with a sweep of the whole reference at the same
-corner: 0.179 mV at tt, 0.150 mV at slow_cold and 0.240 mV at fast_hot in the CI run at f9cbd94. It also prints
+corner: 0.179 mV at tt, 0.150 mV at slow_cold and 0.240 mV at fast_hot in the CI run at 9450303. It also prints
 the mismatch spread (3.33 mV at tt, 1.03 mV of it from the resistors), the ripple and duty-cycle residual of one
 sigma of amplifier offset (0.33 mV and 112 uV per percent at tt, with the filter's 41.8 us into 10 pF) and the noise
 (641 nV/rtHz at 1 kHz against 628 from .noise, flicker included). The records in `model/records/` predate the larger
@@ -230,7 +231,7 @@ whole reference from reset until after `ready`.
 
 ## Planted faults
 
-All four are caught in the CI run at f9cbd94.
+All four are caught in the CI run at 9450303.
 
 | patch | slip | caught by |
 |---|---|---|
@@ -270,12 +271,13 @@ every run is one thread; "the rest" is the whole run's CPU less the benches list
 | whole `.ci/run` | | 15,206 | 8,324 | | |
 
 Before the repairs the runs of stb, line, op_zero, tempco, the core's configuration, core_tc, start_off and noise
-were counted with the rest. The clean clone of f9cbd94 (the start-up cell with its cascode, the npn13G2 VCE rows
-and the chop transient at abstol 1e-12 A) took 8,302 s, a margin of 198 s, with these folder times: startup_hold
-2,296 s (23 runs, longest 117 s), vout 1,335 s, startup 1,332 s (longest 545 s, slow_cold), chop 1,176 s,
-logic_chop 681 s, supply_step 429 s, stb 258 s, op_zero 167 s, model 156 s, line 143 s, tempco 112 s, noise 51 s,
-flow 46 s, start_off 38 s, core_tc 35 s and curv_block 10 s. The VCE rows add no run: the line, tempco and
-startup decks write five more node voltages. The next item must buy its CPU from these benches.
+were counted with the rest. The clean clone of 9450303 (the start-up cell with its cascode, the npn13G2 VCE rows,
+the chop transient at abstol 1e-12 A and the noise bench's two noise runs) took 7,971 s, a margin of 529 s, with
+these folder times: startup_hold 2,009 s (23 runs, longest 97 s), vout 1,393 s, startup 1,207 s (longest 483 s,
+slow_cold), chop 1,099 s, supply_step 467 s, logic_chop 344 s, stb 246 s, model 173 s, line 143 s, op_zero
+138 s, tempco 137 s, noise 88 s (longest 46 s, slow_cold), flow 45 s, start_off 40 s, the core's configuration
+36 s, core_tc 28 s and curv_block 10 s. The noise bench solves an operating point for each of its two noise runs, and at slow_cold and
+fast_hot each takes gmin stepping; the VCE rows add no run. The next item must buy its CPU from these benches.
 
 The block bench `curv_block` costs 11 s over its three runs (clean clone of 601c691, 7,600 s in all). With the
 curvature branch in the reference (clean clone of cda8711 on the branch integrate2, 10,433 s, 10,374 user and 59
